@@ -1,0 +1,127 @@
+* Ebecal converter core
+.subckt ebecal_core vdda vssa vddd vssd outp outn iref clk_dac clk_cal rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 clk_dac_i clk_cal_i rst_n_i code0_i code1_i code2_i code3_i code4_i code5_i code6_i code7_i code8_i code9_i cmp therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 calc0 calc1 calc2 calc3 calc4 calc5 calc6 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 ref_on swap cal_mode cal_route done_in error_in cal_done cal_error
+
+* pin input buffers, whose outputs also feed the logic
+Xpin_clk_dac clk_dac vssd vssd vddd vddd clk_dac_i sky130_fd_sc_hd__clkbuf_4 $ drives the logic's clock input and the driver clock gate
+Xpin_clk_cal clk_cal vssd vssd vddd vddd clk_cal_i sky130_fd_sc_hd__clkbuf_4 $ drives the logic and the comparator latch
+Xpin_rst_n rst_n vssd vssd vddd vddd rst_n_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code0 code0 vssd vssd vddd vddd code0_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code1 code1 vssd vssd vddd vddd code1_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code2 code2 vssd vssd vddd vddd code2_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code3 code3 vssd vssd vddd vddd code3_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code4 code4 vssd vssd vddd vddd code4_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code5 code5 vssd vssd vddd vddd code5_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code6 code6 vssd vssd vddd vddd code6_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code7 code7 vssd vssd vddd vddd code7_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code8 code8 vssd vssd vddd vddd code8_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_code9 code9 vssd vssd vddd vddd code9_i sky130_fd_sc_hd__buf_2 $ one logic input
+
+* logic outputs into the analog blocks
+Xbuf_therm0 therm0 vssd vssd vddd vddd d_therm0 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm1 therm1 vssd vssd vddd vddd d_therm1 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm2 therm2 vssd vssd vddd vddd d_therm2 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm3 therm3 vssd vssd vddd vddd d_therm3 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm4 therm4 vssd vssd vddd vddd d_therm4 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm5 therm5 vssd vssd vddd vddd d_therm5 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm6 therm6 vssd vssd vddd vddd d_therm6 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm7 therm7 vssd vssd vddd vddd d_therm7 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm8 therm8 vssd vssd vddd vddd d_therm8 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm9 therm9 vssd vssd vddd vddd d_therm9 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm10 therm10 vssd vssd vddd vddd d_therm10 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm11 therm11 vssd vssd vddd vddd d_therm11 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm12 therm12 vssd vssd vddd vddd d_therm12 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm13 therm13 vssd vssd vddd vddd d_therm13 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm14 therm14 vssd vssd vddd vddd d_therm14 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_lsb0 lsb0 vssd vssd vddd vddd d_lsb0 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_lsb1 lsb1 vssd vssd vddd vddd d_lsb1 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_lsb2 lsb2 vssd vssd vddd vddd d_lsb2 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_lsb3 lsb3 vssd vssd vddd vddd d_lsb3 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_lsb4 lsb4 vssd vssd vddd vddd d_lsb4 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_lsb5 lsb5 vssd vssd vddd vddd d_lsb5 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_calc0 calc0 vssd vssd vddd vddd d_calc0 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_calc1 calc1 vssd vssd vddd vddd d_calc1 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_calc2 calc2 vssd vssd vddd vddd d_calc2 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_calc3 calc3 vssd vssd vddd vddd d_calc3 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_calc4 calc4 vssd vssd vddd vddd d_calc4 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_calc5 calc5 vssd vssd vddd vddd d_calc5 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_calc6 calc6 vssd vssd vddd vddd d_calc6 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_sel0 sel0 vssd vssd vddd vddd d_sel0 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel1 sel1 vssd vssd vddd vddd d_sel1 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel2 sel2 vssd vssd vddd vddd d_sel2 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel3 sel3 vssd vssd vddd vddd d_sel3 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel4 sel4 vssd vssd vddd vddd d_sel4 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel5 sel5 vssd vssd vddd vddd d_sel5 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel6 sel6 vssd vssd vddd vddd d_sel6 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel7 sel7 vssd vssd vddd vddd d_sel7 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel8 sel8 vssd vssd vddd vddd d_sel8 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel9 sel9 vssd vssd vddd vddd d_sel9 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel10 sel10 vssd vssd vddd vddd d_sel10 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel11 sel11 vssd vssd vddd vddd d_sel11 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel12 sel12 vssd vssd vddd vddd d_sel12 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel13 sel13 vssd vssd vddd vddd d_sel13 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel14 sel14 vssd vssd vddd vddd d_sel14 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_ref_on ref_on vssd vssd vddd vddd d_ref_on sky130_fd_sc_hd__buf_8 $ seven driver force inputs and the 115 fF bus switches of the legs
+Xbuf_swap swap vssd vssd vddd vddd d_swap sky130_fd_sc_hd__buf_2 $ the comparator crossbar
+Xbuf_cal_mode cal_mode vssd vssd vddd vddd d_cal sky130_fd_sc_hd__buf_8 $ 28 driver bypass inputs and the clock gate
+Xbuf_route cal_route vssd vssd vddd vddd d_route sky130_fd_sc_hd__buf_2 $ the calibration DAC's bus route, 42 fF
+Xinv_route cal_route vssd vssd vddd vddd d_routeb sky130_fd_sc_hd__inv_2 $ the calibration DAC's output route, 42 fF
+Xbuf_done done_in vssd vssd vddd vddd cal_done sky130_fd_sc_hd__buf_2 $ output pin
+Xbuf_error error_in vssd vssd vddd vddd cal_error sky130_fd_sc_hd__buf_2 $ output pin
+
+* wiring estimates of the control nets
+Cw_cal d_cal vssa 60f $ wiring estimate, 300 um along the drivers
+Cw_ref_on d_ref_on vssa 20f $ wiring estimate, 100 um
+
+* bias loop
+Xbias iref sense vgate vcas vsplit vbn vdda vssa ebecal_bias
+Xopamp sense iref vgate vbn vdda vssa ebecal_opamp
+
+* driver clock
+Xclock clk_dac_i d_cal master_open master_hold slave_open slave_hold vdda vssa ebecal_clock
+
+* MSB unit drivers
+Xdrv_u0 d_therm0 d_sel0 master_open master_hold slave_open slave_hold tp0 tn0 vdda vssa ebecal_driver
+Xdrv_u1 d_therm1 d_sel1 master_open master_hold slave_open slave_hold tp1 tn1 vdda vssa ebecal_driver
+Xdrv_u2 d_therm2 d_sel2 master_open master_hold slave_open slave_hold tp2 tn2 vdda vssa ebecal_driver
+Xdrv_u3 d_therm3 d_sel3 master_open master_hold slave_open slave_hold tp3 tn3 vdda vssa ebecal_driver
+Xdrv_u4 d_therm4 d_sel4 master_open master_hold slave_open slave_hold tp4 tn4 vdda vssa ebecal_driver
+Xdrv_u5 d_therm5 d_sel5 master_open master_hold slave_open slave_hold tp5 tn5 vdda vssa ebecal_driver
+Xdrv_u6 d_therm6 d_sel6 master_open master_hold slave_open slave_hold tp6 tn6 vdda vssa ebecal_driver
+Xdrv_u7 d_therm7 d_sel7 master_open master_hold slave_open slave_hold tp7 tn7 vdda vssa ebecal_driver
+Xdrv_u8 d_therm8 d_sel8 master_open master_hold slave_open slave_hold tp8 tn8 vdda vssa ebecal_driver
+Xdrv_u9 d_therm9 d_sel9 master_open master_hold slave_open slave_hold tp9 tn9 vdda vssa ebecal_driver
+Xdrv_u10 d_therm10 d_sel10 master_open master_hold slave_open slave_hold tp10 tn10 vdda vssa ebecal_driver
+Xdrv_u11 d_therm11 d_sel11 master_open master_hold slave_open slave_hold tp11 tn11 vdda vssa ebecal_driver
+Xdrv_u12 d_therm12 d_sel12 master_open master_hold slave_open slave_hold tp12 tn12 vdda vssa ebecal_driver
+Xdrv_u13 d_therm13 d_sel13 master_open master_hold slave_open slave_hold tp13 tn13 vdda vssa ebecal_driver
+Xdrv_u14 d_therm14 d_sel14 master_open master_hold slave_open slave_hold tp14 tn14 vdda vssa ebecal_driver
+
+* splitter leg drivers; the dump leg is held on outn
+* Lighter switch loads get wider dummy gates, so every copy's clock-to-switch delay matches a unit's.
+Xdrv_l0 d_lsb0 d_ref_on master_open master_hold slave_open slave_hold lp0 ln0 vdda vssa ebecal_driver dummy_w=6.25
+Xdrv_l1 d_lsb1 d_ref_on master_open master_hold slave_open slave_hold lp1 ln1 vdda vssa ebecal_driver dummy_w=6.1
+Xdrv_l2 d_lsb2 d_ref_on master_open master_hold slave_open slave_hold lp2 ln2 vdda vssa ebecal_driver dummy_w=5.7
+Xdrv_l3 d_lsb3 d_ref_on master_open master_hold slave_open slave_hold lp3 ln3 vdda vssa ebecal_driver dummy_w=4.9
+Xdrv_l4 d_lsb4 d_ref_on master_open master_hold slave_open slave_hold lp4 ln4 vdda vssa ebecal_driver dummy_w=3.3
+Xdrv_l5 d_lsb5 d_ref_on master_open master_hold slave_open slave_hold lp5 ln5 vdda vssa ebecal_driver
+Xdrv_dump vssa d_ref_on master_open master_hold slave_open slave_hold dp dn vdda vssa ebecal_driver dummy_w=6.25
+
+* calibration DAC drivers
+Xdrv_c0 d_calc0 vssa master_open master_hold slave_open slave_hold cp0 cn0 vdda vssa ebecal_driver dummy_w=6.35
+Xdrv_c1 d_calc1 vssa master_open master_hold slave_open slave_hold cp1 cn1 vdda vssa ebecal_driver dummy_w=6.35
+Xdrv_c2 d_calc2 vssa master_open master_hold slave_open slave_hold cp2 cn2 vdda vssa ebecal_driver dummy_w=6.35
+Xdrv_c3 d_calc3 vssa master_open master_hold slave_open slave_hold cp3 cn3 vdda vssa ebecal_driver dummy_w=6.25
+Xdrv_c4 d_calc4 vssa master_open master_hold slave_open slave_hold cp4 cn4 vdda vssa ebecal_driver dummy_w=6.1
+Xdrv_c5 d_calc5 vssa master_open master_hold slave_open slave_hold cp5 cn5 vdda vssa ebecal_driver dummy_w=5.65
+Xdrv_c6 d_calc6 vssa master_open master_hold slave_open slave_hold cp6 cn6 vdda vssa ebecal_driver dummy_w=4.95
+
+* current cells
+Xarray outp outn bus_u nref tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 vgate vcas vssa ebecal_array
+Xlsbs outp outn bus_r nref vsplit lp0 lp1 lp2 lp3 lp4 lp5 ln0 ln1 ln2 ln3 ln4 ln5 dp dn d_ref_on vdda vssa ebecal_lsbs
+Xcaldac outp outn bus_u bus_r cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 d_route d_routeb vgate vcas vdda vssa ebecal_caldac
+
+* comparator, clocked only while the reference is on the bus
+* The AND gate opens right after the rising edge that raises ref_on, so the first trial keeps its full reset phase.
+Xgate_cmp clk_cal_i d_ref_on vssd vssd vddd vddd clk_cmp sky130_fd_sc_hd__and2_2 $ one comparator clock input
+Xcmp bus_u bus_r d_swap clk_cmp cmp vbn vdda vssa ebecal_comparator
+.ends ebecal_core

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+
+Switch source headroom at ss_cold
+   The plan put the unit's switch source near 0.95 V at ss_cold. The nfet's body effect raises
+   its threshold to about 0.9 V at that source voltage, so even a 32 um switch lifts it to only
+   0.79 V. The switches were made 24 um wide and M1, M2 and the splitter leg were fitted under
+   0.78 V.
+
+Reference cascode drain voltage
+   With a small cascode (w=16 l=0.25) the reference's M1 sat 9 mV below a unit's M1, because the
+   reference cascode's drain is 0.4 V lower, and the reference read 1.2% low. M2 became w=64 l=1,
+   which holds the difference to 4 mV.
+
+Surplus leg drain tied to the supply
+   Tying the 512-LSB surplus leg straight to vdda gave a 4% split error. A series device of 512
+   switch fingers now gives its drain the same voltage as the other legs.
+
+Leg switches too short
+   With L = 0.15 switches the leg drains followed the output or bus voltage and the share moved by
+   0.6%. The leg switches are L = 0.3 fingers, one for each LSB.
+
+Copies made with m share one mismatch draw
+   Leg switch fingers written with m shared one full-size draw, so a leg's current differed by up
+   to 1% between the outputs and the bus. The copies carry mult as well, which scales the draw.
+
+Merged legs fall into another model bin
+   Drawing the binary legs of the splitter and the calibration DAC as one wide device each (to
+   save simulation time) moved the compared reference by 10%, because the kit's models are binned
+   by width and the wide legs and the unit-width surplus legs took different bins. The legs are
+   unit devices again.
+
+Bias op-amp input pair near triode
+   Long PMOS loads have a threshold of 1.0 to 1.1 V in this kit, which pushed the NMOS input pair
+   towards triode at ss_cold. The loads are l = 0.5, the pair runs in weak inversion, and a 0.6 V
+   sense drop centres the input common mode.
+
+Comparator crossbar
+   An NMOS crossbar switch measured 445 kohm at a 1.0 V bus, and a PMOS with its well at vdda
+   17 kohm. PMOS switches with the well tied to the load node are used. Break-before-make let the
+   buses float on a swap (dip to 0.885 V), so the crossbar is make-before-break.
+
+SR latch hysteresis
+   A NAND SR latch loaded the two latch outputs unequally by its state, which gave a wrong decision
+   at ff_hot. Equal inverters now sit ahead of a NOR SR latch.
+
+Cascode bias from a resistor-fed diode
+   A diode fed straight from a resistor moved vcas by 290 mV per doubling of current. The diode
+   now sits at the unit M2's current density on a resistor drop, so the resistor corner cancels.
+
+Over-compensated bias loop
+   A 7.7 pF Miller capacitor left so much margin that a tenth of it still passed. It is 1.3 pF,
+   which keeps 79 to 86 degrees at every corner.
+
+Driver delays not matched
+   With the real switch gates (0.7 to 57 fF) the 28 driver copies spread over 32 ps. A dummy gate
+   on each output, widened for the lighter loads, brings the spread to 4 to 12 ps.
+
+Icarus co-simulation stalled on wide output ports
+   ngspice's Icarus bridge stalled when an output bit between 16 and 31 changed, and lost the
+   upper bits of a 48-bit port. The co-simulation wrapper uses byte-wide output ports.
+
+Logic clocked twice on every edge
+   The analog-to-digital bridges had two thresholds, so a clock passed through X on each edge and
+   Verilog took 0 to X and X to 1 as two rising edges. The SAR stepped two bits a cycle and the
+   unit errors came out near +-33 codes. The bridges now have one threshold at vdd/2.
+
+Asynchronous reset with no edge
+   A reset input that is low from time zero gives an asynchronous reset no edge in the simulator.
+   The co-simulation wrapper asserts the reset on the first clk_cal edge.
+
+Simulation time of the whole converter
+   The first whole-converter run at typical had not finished after 60 CPU minutes. KLU, a clocked
+   comparator only while the reference is on the bus, and a driver cut from 44 to 23 transistors
+   (clock phases made once in ebecal_clock) bring it down.
