@@ -24,8 +24,9 @@ Rcode9 code9_src code9 100
 .control
 save i(vmp) i(vmn) i(vdda_src) i(vddd_src) v(cal_done) v(rst_n) v(clk_dac) v(xcore.vgate) v(xcore.bus_u) v(xcore.bus_r) v(cmp) v(outp) v(outn)
 tran 1n 18.34u 5u
-meas tran t_rel when v(rst_n)={vdd/2} rise=1
-meas tran t_done when v(cal_done)={vdd/2} rise=1
+let half = vecmax(v(rst_n)) / 2
+meas tran t_rel when v(rst_n)=$&half rise=1
+meas tran t_done when v(cal_done)=$&half rise=1
 let cal_cycles = (t_done - t_rel) / 50n
 print cal_cycles
 wrdata converter_wave.txt i(vmp) i(vmn) v(clk_dac) i(vdda_src) i(vddd_src)

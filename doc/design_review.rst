@@ -62,3 +62,35 @@ cases 8 to 11.
      - The driver clock root is gated while cal_mode is high, the linearity runs stop clk_dac during
        calibration, and every testbench's CPU time is recorded.
      - CPU times and CI wall time in the README
+   * - 8
+     - The reference's own error enters every unit error, so it counts fifteen times in the end
+       entries. With a 2% reference this adds 19.2 LSB rms to the units' 5 LSB against a range of
+       31.75 LSB, and about one die in nine clamps its first MSB step.
+     - high
+     - The reference is nine unit stacks in parallel (0.67% sigma), split 576 LSB into the 64-LSB
+       compared reference and a 512-LSB surplus leg to the supply. The end entries then see
+       8.1 LSB rms, 3.9 sigma inside the range.
+     - table distance printed by the linearity testbench, 3 corners x 3 samples
+   * - 9
+     - The converter testbench calibrates nominal devices, whose correct table is flat. A comparator
+       held by clk_dac coupling, or calibration DAC bits that reach the output a sample late, would
+       still pass its sampled-error row.
+     - medium
+     - Not fixed yet. The linearity testbench calibrates mismatched samples with clk_dac stopped and
+       checks their trim codes against exhaustive searches.
+     - open, in signoff/pending (converter_mismatch)
+   * - 10
+     - Making the splitter legs the reference's cascode forces every unit's cascode to the legs' total
+       size, about 256 times the source's area, set by the legs' matching.
+     - medium
+     - The reference has the units' own cascode and the splitter is stacked above it. The cascode
+       (w=64 l=1, 32 times the source's area) is now set by its output conductance, which holds the
+       reference source's drain within 4 mV of a unit's.
+     - benches/array_dc.sp (drain voltages of the unit and reference sources)
+   * - 11
+     - A table made at a cold power-up is wrong once the die is hot: the current errors from threshold
+       mismatch shrink by about 25%, which leaves about 0.45 LSB rms at each major carry.
+     - medium
+     - Not built yet: linearity runs that calibrate at one temperature end and sweep at the other, and
+       the temperature change after which rst_n must be pulsed again.
+     - open, in signoff/pending (temperature_drift)

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 from linearity import MeasurementError, fit_line, sampled_error  # noqa: E402
 import stimulus  # noqa: E402
-from waves import read_wrdata, run_folder  # noqa: E402
+from waves import read_wrdata, run, run_folder  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/logic/ebecal_logic.v"
@@ -72,8 +72,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 from linearity import MeasurementError, crossing, dnl, inl  # noqa: E402
+from waves import run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITS = 15
@@ -87,8 +88,9 @@ Rclk_cal clk_cal_src clk_cal 50
 save i(vmn) v(cal_done) v(rst_n) v(cal_error)
 tran 20n {stop_us:.2f}u 4u
 meas tran reset_outn find i(vmn) at=4.8u
-meas tran t_rel when v(rst_n)={{vdd/2}} rise=1
-meas tran t_done when v(cal_done)={{vdd/2}} rise=1
+let half = vecmax(v(rst_n)) / 2
+meas tran t_rel when v(rst_n)=$&half rise=1
+meas tran t_done when v(cal_done)=$&half rise=1
 meas tran error_level find v(cal_error) at={stop_us - 0.01:.2f}u
 let cal_cycles = (t_done - t_rel) / 50n
 print cal_cycles
@@ -125,6 +127,9 @@ def sweep_deck(folder, vdd, table):
     deck = folder / "sweeps.sp"
     deck.write_text(f"""* Ebecal DC sweeps of the calibrated sample
 {includes(folder)}
+* Shunt every node with 1 Tohm, so that the latches' dynamic nodes have a DC path and the operating point converges.
+.option rshunt=1e12
+
 * supplies and static pins
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -218,8 +223,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -1,6 +1,7 @@
 """Reading ngspice wrdata files."""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -33,3 +34,12 @@ def read_wrdata(path, names):
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
     return {"time": time} | {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def run(main):
+    """Run a measurement's main, turning a measurement error into a message and a failing exit."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
