@@ -20,8 +20,10 @@ cases 8 to 11.
        both orientations. Taking d = 127 - s would call every unit one code (LSB/4) large and move
        the table ends by 7.5 codes.
      - high
-     - The centred error d = 126 - s is used. The exhaustive DC searches interpolate each
-       orientation's crossing, so they expose such a bias rather than repeat it. A finer calibration
+     - The centred error d = 126 - s is used. The DC searches of the linearity testbench
+       interpolate each orientation's crossing, so they expose such a bias rather than repeat it. They
+       cover 21 codes around the averaged SAR code, which holds the crossing because the bus difference
+       is monotonic in the code. A finer calibration
        DAC was not taken, because the specification fixes a 7-bit quarter-LSB one.
      - trim_codes and dnl_after rows (linearity testbench, 3 corners x 3 samples)
    * - 2

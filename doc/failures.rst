@@ -71,7 +71,21 @@ Asynchronous reset with no edge
    A reset input that is low from time zero gives an asynchronous reset no edge in the simulator.
    The co-simulation wrapper asserts the reset on the first clk_cal edge.
 
+Parameters inside control measures
+   A measure written as when v(rst_n)={vdd/2} inside .control is never evaluated, so the reset and
+   done times were not found and cal_cycles was lost. The threshold is now half the largest rst_n
+   voltage of the run, put into the measure with $&.
+
+DC sweeps that did not converge
+   Without keepers the drivers' latch nodes have no DC path, and the operating point of the sweep
+   run failed through gmin and source stepping. A 1 Tohm shunt on every node and more Newton
+   iterations let it converge. Exhaustive 128-code trim searches then took too long, so each
+   orientation is searched over 21 codes around the unit's averaged SAR code, which holds the
+   crossing because the bus difference is monotonic in the code.
+
 Simulation time of the whole converter
-   The first whole-converter run at typical had not finished after 60 CPU minutes. KLU, a clocked
-   comparator only while the reference is on the bus, and a driver cut from 44 to 23 transistors
-   (clock phases made once in ebecal_clock) bring it down.
+   The whole converter is about 1730 transistors with the logic co-simulated, and the runs are slow.
+   The first run at tt had not finished after 60 CPU minutes. KLU, a comparator clocked only while
+   the reference is on the bus, and a driver cut from 44 to 23 transistors (its clock phases made
+   once in ebecal_clock) were added, and the next run at tt had still not finished after 75 CPU
+   minutes. This is not solved yet, and it sets the CI time.

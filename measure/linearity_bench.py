@@ -22,6 +22,7 @@ UNITS = 15
 SEQ = [7, 8, 6, 9, 5, 10, 4, 11, 3, 12, 2, 13, 1, 14, 0]
 CAL_CYCLES_MAX = 240
 SAME_DRAW_PPM = 300
+WINDOW = 10
 
 
 def environment():
@@ -100,7 +101,7 @@ print cal_cycles
     return deck
 
 
-def sweep_deck(folder, vdd, table):
+def sweep_deck(folder, vdd, table, errors):
     """DC sweeps of the same core: bypassed drivers, codes from behavioural bench sources."""
     level = "floor(v(code)/64 + 0.01)"
     therm = "\n".join(f"Btherm{unit} therm{unit} 0 v = {vdd} * ({level} > {SEQ.index(unit) - 0.5} ? 1 : 0)"
@@ -118,17 +119,19 @@ def sweep_deck(folder, vdd, table):
              "alter vapply dc = 1", "dc vcode 0 1023 1", "wrdata after.txt i(vmp) i(vmn)",
              "alter vapply dc = 0", "alter vcode dc = 0", f"alter vroute dc = {vdd}", f"alter vref_on dc = {vdd}"]
     for slot, unit in enumerate(SEQ):
+        low, high = search_window(errors[slot])
         steps.append(f"alter vsel{unit} dc = {vdd}")
         for orientation in (0, 1):
             steps.append(f"alter vswap dc = {vdd * orientation}")
-            steps.append("dc vtrim 0 127 1")
+            steps.append(f"dc vtrim {low} {high} 1")
             steps.append(f"wrdata trim_{slot}_{orientation}.txt v(xcore.xcmp.prea)-v(xcore.xcmp.preb)")
         steps.append(f"alter vsel{unit} dc = 0")
     deck = folder / "sweeps.sp"
     deck.write_text(f"""* Ebecal DC sweeps of the calibrated sample
 {includes(folder)}
-* Shunt every node with 1 Tohm, so that the latches' dynamic nodes have a DC path and the operating point converges.
-.option rshunt=1e12
+* Shunt every node with 1 Tohm, so that the latches' dynamic nodes have a DC path, and allow more Newton
+* iterations, so that a code that flips many switches converges without gmin stepping.
+.option rshunt=1e12 itl1=500 itl2=500
 
 * supplies and static pins
 Vdda vdda 0 {vdd}
@@ -164,6 +167,15 @@ Vapply apply 0 0
     return deck
 
 
+def search_window(error):
+    """Codes searched at DC around a unit's averaged SAR code, wide enough for the comparator's offset.
+
+    The bus difference is monotonic in the code, so a crossing found in the window is the crossing of a
+    search over all 128 codes."""
+    centre = (126 - error) / 2
+    return max(0, int(centre) - WINDOW), min(127, int(centre) + WINDOW + 1)
+
+
 def read_columns(path, count):
     table = np.loadtxt(path, ndmin=2)
     if table.shape[1] != 2 * count:
@@ -185,7 +197,7 @@ def main():
     reset_cal = value(log, "reset_outn")
 
     # sweeps of the same draw
-    log = ngspice(sweep_deck(folder, vdd, table), folder / "sweeps.log")
+    log = ngspice(sweep_deck(folder, vdd, table, errors), folder / "sweeps.log")
     drift_ppm = abs(value(log, "reset_outn") / reset_cal - 1) * 1e6
     print(f"same_draw_ppm = {drift_ppm:.1f}")
     if drift_ppm > SAME_DRAW_PPM:
@@ -215,7 +227,10 @@ def main():
         centres = []
         for orientation in (0, 1):
             codes, (difference,) = read_columns(folder / f"trim_{slot}_{orientation}.txt", 1)
-            centres.append(crossing(codes, difference))
+            try:
+                centres.append(crossing(codes, difference))
+            except MeasurementError as error:
+                raise MeasurementError(f"unit {SEQ[slot]}, orientation {orientation}: {error}") from None
         averaged = (126 - errors[slot]) / 2
         worst = max(worst, abs(averaged - np.mean(centres)))
         print(f"trim slot {slot} unit {SEQ[slot]}: SAR {averaged:.1f}, exhaustive {centres[0]:.2f} and {centres[1]:.2f}")

@@ -65,7 +65,20 @@ Every figure comes from the schematic (no layout exists yet), from the testbench
 `signoff run signoff/ebecal.toml`. Rows that are not met, and parts not built yet, are listed in
 signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Testbench |
+|---|---|---|---|---|---|
+| function_typical, function: worst sampled sine error | ≤ 1 LSB | CONV_TT | CONV_SS | CONV_FF | converter |
+| cal_cycles | ≤ 256 | CYC_TT | CYC_SS | CYC_FF | converter |
+| power (ngspice supply plus OpenSTA logic) | ≤ 25 mW | POW_TT | | | converter |
+| inl_after, dnl_after, trim_codes | ≤ 1.0, 0.5 LSB; ≤ 1 code | LIN_TT | not run yet | not run yet | linearity |
+| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.42 ns | 1.68 ns | 1.26 ns | settle |
+| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.71 | 2.54 | 2.83 | settle |
+| phase_margin of the bias loop | ≥ 50° | 81.8° | 85.6° | 79.0° | opamp |
+| startup: vgate within 1% after the ramp | ≤ 5 µs | 1.09 µs | 1.47 µs | 0.82 µs | startup |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
+
+The settle and glitch figures come from the settle testbench as run while the driver was sized, and
+the others from `signoff sim signoff/ebecal.toml BENCH --corner C` on the committed circuits.
 
 ## Using it
 
@@ -89,4 +102,17 @@ The gm/ID, current-density, ft, gds, Vdsat, mismatch and inverter-delay tables i
 
 ## Simulation cost
 
-CPU_TABLE
+CPU times of one run of each testbench at tt on this machine, with seven other simulations running:
+
+| Testbench | CPU time | Note |
+|---|---|---|
+| converter | more than 71 min | the first whole run had not finished when this was written |
+| linearity, calibration transient | more than 27 min | one mismatch sample; the DC sweeps follow |
+| settle | about 8 min | about 100 s of it loads the kit's models |
+| startup | about 16 s | |
+| opamp | about 6 s | |
+| reset | under 1 s | Icarus |
+
+The CI wall time has not been measured yet: the first clean-clone run of .ci/run was stopped after
+13 minutes, when the linearity testbench was changed. With three converter runs and nine linearity runs,
+CI needs more than the 30 minutes aimed at.
