@@ -67,18 +67,22 @@ signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
-| function_typical, function: worst sampled sine error | ≤ 1 LSB | CONV_TT | CONV_SS | CONV_FF | converter |
-| cal_cycles | ≤ 256 | CYC_TT | CYC_SS | CYC_FF | converter |
-| power (ngspice supply plus OpenSTA logic) | ≤ 25 mW | POW_TT | | | converter |
-| inl_after, dnl_after, trim_codes | ≤ 1.0, 0.5 LSB; ≤ 1 code | LIN_TT | not run yet | not run yet | linearity |
+| function_typical, function: worst sampled sine error | ≤ 1 LSB | not known yet | not known yet | not known yet | converter |
+| cal_cycles | ≤ 256 | 228 (linearity calibration, sample 2) | not known yet | not known yet | converter, linearity |
+| power (ngspice supply plus OpenSTA logic) | ≤ 25 mW | not known yet | | | converter |
+| inl_after, dnl_after, trim_codes | ≤ 1.0, 0.5 LSB; ≤ 1 code | not known yet | not known yet | not known yet | linearity |
 | settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.42 ns | 1.68 ns | 1.26 ns | settle |
 | glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.71 | 2.54 | 2.83 | settle |
 | phase_margin of the bias loop | ≥ 50° | 81.8° | 85.6° | 79.0° | opamp |
 | startup: vgate within 1% after the ramp | ≤ 5 µs | 1.09 µs | 1.47 µs | 0.82 µs | startup |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
 
-The settle and glitch figures come from the settle testbench as run while the driver was sized, and
-the others from `signoff sim signoff/ebecal.toml BENCH --corner C` on the committed circuits.
+The settle and glitch figures come from runs of benches/settle.sp made while the driver was sized, and
+the others from `signoff sim signoff/ebecal.toml BENCH --corner C` on the committed circuits. The
+whole-converter runs had not finished when this was written (more than 85 CPU minutes at tt), so the
+converter rows and the linearity rows are still open; signoff/pending says why. The cal_cycles figure
+above comes from the calibration transient of one linearity run at tt (mismatch sample 2), which also
+reported unit errors within ±7 LSB/4 and table entries from 60 to 77.
 
 ## Using it
 
@@ -106,8 +110,8 @@ CPU times of one run of each testbench at tt on this machine, with seven other s
 
 | Testbench | CPU time | Note |
 |---|---|---|
-| converter | more than 71 min | the first whole run had not finished when this was written |
-| linearity, calibration transient | more than 27 min | one mismatch sample; the DC sweeps follow |
+| converter | more than 85 min | the whole run had not finished when this was written |
+| linearity | about 34 min of calibration transient, then more than 8 min of DC sweeps | one mismatch sample at tt |
 | settle | about 8 min | about 100 s of it loads the kit's models |
 | startup | about 16 s | |
 | opamp | about 6 s | |
