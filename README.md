@@ -79,7 +79,7 @@ signoff/pending.
 
 The settle and glitch figures come from runs of benches/settle.sp made while the driver was sized, and
 the others from `signoff sim signoff/ebecal.toml BENCH --corner C` on the committed circuits. The
-whole-converter runs had not finished when this was written (more than 85 CPU minutes at tt), so the
+whole-converter run at tt did not finish within 100 minutes (about 95 CPU minutes), so the
 converter rows and the linearity rows are still open; signoff/pending says why. The cal_cycles figure
 above comes from the calibration transient of one linearity run at tt (mismatch sample 2), which also
 reported unit errors within ±7 LSB/4 and table entries from 60 to 77.
@@ -110,13 +110,13 @@ CPU times of one run of each testbench at tt on this machine, with seven other s
 
 | Testbench | CPU time | Note |
 |---|---|---|
-| converter | more than 85 min | the whole run had not finished when this was written |
-| linearity | about 34 min of calibration transient, then more than 8 min of DC sweeps | one mismatch sample at tt |
+| converter | more than 95 min | stopped by its 100-minute limit before the end of the sine |
+| linearity | about 34 min of calibration transient, then more than 19 min of DC sweeps | one mismatch sample at tt; the first 1024-code sweep had not finished |
 | settle | about 8 min | about 100 s of it loads the kit's models |
 | startup | about 16 s | |
 | opamp | about 6 s | |
 | reset | under 1 s | Icarus |
 
-The CI wall time has not been measured yet: the first clean-clone run of .ci/run was stopped after
-13 minutes, when the linearity testbench was changed. With three converter runs and nine linearity runs,
-CI needs more than the 30 minutes aimed at.
+The CI wall time has not been measured yet: no clean-clone run of .ci/run has finished. Because the
+converter and linearity runs cannot finish yet, their testbenches are limited to 40 and 30 minutes in
+signoff/ebecal.toml, which keeps CI at roughly an hour on 8 cores instead of the 30 minutes aimed at.
