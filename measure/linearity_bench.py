@@ -2,7 +2,7 @@
 
 The first ngspice run calibrates with clk_dac stopped and reports the stored table and unit errors.
 The second run holds the drivers in their bypass, so every code settles at DC, and sweeps the 1024 codes
-before and after the table, and every unit's trim code in both orientations.
+before and after the table, and 21 codes around every unit's trim code in both orientations.
 """
 
 import os
@@ -130,7 +130,7 @@ def sweep_deck(folder, vdd, table, errors):
     deck.write_text(f"""* Ebecal DC sweeps of the calibrated sample
 {includes(folder)}
 * Shunt every node with 1 Tohm, so that the latches' dynamic nodes have a DC path, and allow more Newton
-* iterations, so that a code that flips many switches converges without gmin stepping.
+* iterations, so that fewer codes that flip many switches fall back to gmin stepping.
 .option rshunt=1e12 itl1=500 itl2=500
 
 * supplies and static pins
@@ -233,7 +233,7 @@ def main():
                 raise MeasurementError(f"unit {SEQ[slot]}, orientation {orientation}: {error}") from None
         averaged = (126 - errors[slot]) / 2
         worst = max(worst, abs(averaged - np.mean(centres)))
-        print(f"trim slot {slot} unit {SEQ[slot]}: SAR {averaged:.1f}, exhaustive {centres[0]:.2f} and {centres[1]:.2f}")
+        print(f"trim slot {slot} unit {SEQ[slot]}: SAR {averaged:.1f}, DC crossings {centres[0]:.2f} and {centres[1]:.2f}")
     print(f"trim_error_codes = {worst:.3f}")
 
 
