@@ -79,7 +79,7 @@ cases 8 to 11.
        still pass its sampled-error row.
      - medium
      - Not fixed yet. The linearity testbench calibrates mismatched samples with clk_dac stopped and
-       checks their trim codes against exhaustive searches.
+       checks their trim codes against DC searches of the same draw.
      - open, in signoff/pending (converter_mismatch)
    * - 10
      - Making the splitter legs the reference's cascode forces every unit's cascode to the legs' total

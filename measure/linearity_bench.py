@@ -221,7 +221,7 @@ def main():
     print(f"mean_unit_error_lsb = {np.mean(list(errors.values())) / 4:.4f}")
     print(f"table_distance_codes = {max(abs(k - 63.5) for k in table.values()):.1f}")
 
-    # trim codes against the exhaustive searches
+    # trim codes against the DC searches
     worst = 0.0
     for slot in range(UNITS):
         centres = []
