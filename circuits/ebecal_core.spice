@@ -1,6 +1,9 @@
 * Ebecal converter core
 .subckt ebecal_core vdda vssa vddd vssd outp outn iref clk_dac clk_cal rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 clk_dac_i clk_cal_i rst_n_i code0_i code1_i code2_i code3_i code4_i code5_i code6_i code7_i code8_i code9_i cmp therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 calc0 calc1 calc2 calc3 calc4 calc5 calc6 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 ref_on swap cal_mode cal_route done_in error_in cal_done cal_error
 
+* current cells, bias loop and comparator, first so that their mismatch draws lead
+Xcells outp outn iref tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 lp0 lp1 lp2 lp3 lp4 lp5 ln0 ln1 ln2 ln3 ln4 ln5 dp dn d_ref_on cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 d_route d_routeb d_swap clk_cmp cmp vdda vssa ebecal_cells
+
 * pin input buffers, whose outputs also feed the logic
 Xpin_clk_dac clk_dac vssd vssd vddd vddd clk_dac_i sky130_fd_sc_hd__clkbuf_4 $ drives the logic's clock input and the driver clock gate
 Xpin_clk_cal clk_cal vssd vssd vddd vddd clk_cal_i sky130_fd_sc_hd__clkbuf_4 $ drives the logic and the comparator latch
@@ -45,36 +48,32 @@ Xbuf_calc3 calc3 vssd vssd vddd vddd d_calc3 sky130_fd_sc_hd__buf_2 $ one driver
 Xbuf_calc4 calc4 vssd vssd vddd vddd d_calc4 sky130_fd_sc_hd__buf_2 $ one driver input
 Xbuf_calc5 calc5 vssd vssd vddd vddd d_calc5 sky130_fd_sc_hd__buf_2 $ one driver input
 Xbuf_calc6 calc6 vssd vssd vddd vddd d_calc6 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_sel0 sel0 vssd vssd vddd vddd d_sel0 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel1 sel1 vssd vssd vddd vddd d_sel1 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel2 sel2 vssd vssd vddd vddd d_sel2 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel3 sel3 vssd vssd vddd vddd d_sel3 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel4 sel4 vssd vssd vddd vddd d_sel4 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel5 sel5 vssd vssd vddd vddd d_sel5 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel6 sel6 vssd vssd vddd vddd d_sel6 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel7 sel7 vssd vssd vddd vddd d_sel7 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel8 sel8 vssd vssd vddd vddd d_sel8 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel9 sel9 vssd vssd vddd vddd d_sel9 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel10 sel10 vssd vssd vddd vddd d_sel10 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel11 sel11 vssd vssd vddd vddd d_sel11 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel12 sel12 vssd vssd vddd vddd d_sel12 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel13 sel13 vssd vssd vddd vddd d_sel13 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel14 sel14 vssd vssd vddd vddd d_sel14 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_ref_on ref_on vssd vssd vddd vddd d_ref_on sky130_fd_sc_hd__buf_8 $ seven driver force inputs and the 115 fF bus switches of the legs
+Xbuf_sel0 sel0 vssa vssa vdda vdda d_sel0 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel1 sel1 vssa vssa vdda vdda d_sel1 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel2 sel2 vssa vssa vdda vdda d_sel2 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel3 sel3 vssa vssa vdda vdda d_sel3 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel4 sel4 vssa vssa vdda vdda d_sel4 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel5 sel5 vssa vssa vdda vdda d_sel5 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel6 sel6 vssa vssa vdda vdda d_sel6 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel7 sel7 vssa vssa vdda vdda d_sel7 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel8 sel8 vssa vssa vdda vdda d_sel8 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel9 sel9 vssa vssa vdda vdda d_sel9 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel10 sel10 vssa vssa vdda vdda d_sel10 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel11 sel11 vssa vssa vdda vdda d_sel11 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel12 sel12 vssa vssa vdda vdda d_sel12 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel13 sel13 vssa vssa vdda vdda d_sel13 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel14 sel14 vssa vssa vdda vdda d_sel14 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_ref_on ref_on vssa vssa vdda vdda d_ref_on sky130_fd_sc_hd__buf_8 $ seven driver force inputs and the 115 fF bus switches of the legs
 Xbuf_swap swap vssd vssd vddd vddd d_swap sky130_fd_sc_hd__buf_2 $ the comparator crossbar
 Xbuf_cal_mode cal_mode vssd vssd vddd vddd d_cal sky130_fd_sc_hd__buf_8 $ 28 driver bypass inputs and the clock gate
-Xbuf_route cal_route vssd vssd vddd vddd d_route sky130_fd_sc_hd__buf_2 $ the calibration DAC's bus route, 42 fF
-Xinv_route cal_route vssd vssd vddd vddd d_routeb sky130_fd_sc_hd__inv_2 $ the calibration DAC's output route, 42 fF
+Xbuf_route cal_route vssa vssa vdda vdda d_route sky130_fd_sc_hd__buf_2 $ the calibration DAC's bus route, 42 fF
+Xinv_route cal_route vssa vssa vdda vdda d_routeb sky130_fd_sc_hd__inv_2 $ the calibration DAC's output route, 42 fF
 Xbuf_done done_in vssd vssd vddd vddd cal_done sky130_fd_sc_hd__buf_2 $ output pin
 Xbuf_error error_in vssd vssd vddd vddd cal_error sky130_fd_sc_hd__buf_2 $ output pin
 
 * wiring estimates of the control nets
 Cw_cal d_cal vssa 60f $ wiring estimate, 300 um along the drivers
 Cw_ref_on d_ref_on vssa 20f $ wiring estimate, 100 um
-
-* bias loop
-Xbias iref sense vgate vcas vsplit vbn vdda vssa ebecal_bias
-Xopamp sense iref vgate vbn vdda vssa ebecal_opamp
 
 * driver clock
 Xclock clk_dac_i d_cal master_open master_hold slave_open slave_hold vdda vssa ebecal_clock
@@ -115,13 +114,7 @@ Xdrv_c4 d_calc4 vssa master_open master_hold slave_open slave_hold cp4 cn4 vdda 
 Xdrv_c5 d_calc5 vssa master_open master_hold slave_open slave_hold cp5 cn5 vdda vssa ebecal_driver dummy_w=5.65
 Xdrv_c6 d_calc6 vssa master_open master_hold slave_open slave_hold cp6 cn6 vdda vssa ebecal_driver dummy_w=4.95
 
-* current cells
-Xarray outp outn bus_u nref tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 vgate vcas vssa ebecal_array
-Xlsbs outp outn bus_r nref vsplit lp0 lp1 lp2 lp3 lp4 lp5 ln0 ln1 ln2 ln3 ln4 ln5 dp dn d_ref_on vdda vssa ebecal_lsbs
-Xcaldac outp outn bus_u bus_r cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 d_route d_routeb vgate vcas vdda vssa ebecal_caldac
-
-* comparator, clocked only while the reference is on the bus
+* comparator clock, running only while the reference is on the bus
 * The AND gate opens right after the rising edge that raises ref_on, so the first trial keeps its full reset phase.
 Xgate_cmp clk_cal_i d_ref_on vssd vssd vddd vddd clk_cmp sky130_fd_sc_hd__and2_2 $ one comparator clock input
-Xcmp bus_u bus_r d_swap clk_cmp cmp vbn vdda vssa ebecal_comparator
 .ends ebecal_core

@@ -16,11 +16,11 @@ module ebecal_cosim (
     wire [47:0] raw;
     assign {dout5, dout4, dout3, dout2, dout1, dout0} = raw;
 
-    // Assert reset on the first clk_cal edge, because a reset input that is low from time 0 gives the
-    // logic's asynchronous reset no edge, while in silicon the reset acts by level.
-    logic armed = 1'b0;
-    always @(posedge din[12]) armed <= 1'b1;
-    wire rst_n = din[11] | ~armed;
+    // Hold reset high for the first picosecond, so that a reset input low from time zero still gives the
+    // logic's asynchronous reset its falling edge. In silicon the reset acts by level.
+    logic boot = 1'b1;
+    initial #0.001 boot = 1'b0;
+    wire rst_n = din[11] | boot;
 
     ebecal_logic logic_top (
         .clk_dac(din[13]), .clk_cal(din[12]), .rst_n(rst_n), .cmp(din[10]), .code(din[9:0]),
