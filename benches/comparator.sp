@@ -2,16 +2,16 @@ comparator decisions one code apart
 
 * supplies and bias
 VDDA vdda 0 {vdd}
-VDDD vddd 0 {vdd}
+VDDD vddd 0 {vddd}
 IREF iref 0 50u
 XBIAS iref sense vgate vcas vsplit vbn vdda 0 ebecal_bias
 XOPA sense iref vgate vbn vdda 0 ebecal_opamp
 
 * 20 MHz clock and swap through kit buffers
-VCLK clk_src 0 PULSE({vdd} 0 25n 0.5n 0.5n 24.5n 50n)
+VCLK clk_src 0 PULSE({vddd} 0 25n 0.5n 0.5n 24.5n 50n)
 RCLK clk_src clk_in 100
 XCLK clk_in 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
-VSWAP swap_src 0 PULSE(0 {vdd} 252n 0.5n 0.5n 1u 2u)
+VSWAP swap_src 0 PULSE(0 {vddd} 252n 0.5n 0.5n 1u 2u)
 RSWAP swap_src swap_in 100
 XSWAP swap_in 0 0 vddd vddd swap sky130_fd_sc_hd__buf_2
 
@@ -29,18 +29,20 @@ XDUT bus_u bus_r swap clk cmp vbn vdda 0 ebecal_comparator
 XLOAD cmp 0 0 vddd vddd cmp_load sky130_fd_sc_hd__buf_2
 
 .control
-save v(vdda) v(clk) v(cmp) v(bus_u) v(xdut.loada) v(xdut.loadb)
+save v(vdda) v(vddd) v(clk) v(cmp) v(bus_u) v(xdut.loada) v(xdut.loadb)
 tran 0.05n 500n
 meas tran supply find v(vdda) at=1n
+meas tran logic_supply find v(vddd) at=1n
 let half = 0.5*supply
+let clock_half = 0.5*logic_supply
 
 * delay from the falling clock edge at the pin to cmp, on every decision that toggles
-meas tran f2 when v(clk)=half fall=2
-meas tran f3 when v(clk)=half fall=3
-meas tran f5 when v(clk)=half fall=5
-meas tran f7 when v(clk)=half fall=7
-meas tran f8 when v(clk)=half fall=8
-meas tran f10 when v(clk)=half fall=10
+meas tran f2 when v(clk)=clock_half fall=2
+meas tran f3 when v(clk)=clock_half fall=3
+meas tran f5 when v(clk)=clock_half fall=5
+meas tran f7 when v(clk)=clock_half fall=7
+meas tran f8 when v(clk)=clock_half fall=8
+meas tran f10 when v(clk)=clock_half fall=10
 meas tran c2 when v(cmp)=half td=f2 fall=1
 meas tran c3 when v(cmp)=half td=f3 rise=1
 meas tran c5 when v(cmp)=half td=f5 fall=1
@@ -86,5 +88,10 @@ if bus_on_b lt bus_min_v
   let bus_min_v = bus_on_b
 end
 print delay_ns resolved step_mv bus_min_v
+
+* report the simulation cost
+rusage all
+rusage all > rusage.txt
+shell sed -n -e s/^Transient.timepoints/timepoints/p -e s/^Total.iterations/newton_iterations/p -e s/^Total.analysis.time.*.seconds./cpu_s/p rusage.txt
 .endc
 .end

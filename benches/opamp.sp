@@ -25,8 +25,8 @@ XRP vdda outp sky130_fd_pr__res_generic_po w=4 l=4.1
 XRN vdda outn sky130_fd_pr__res_generic_po w=4 l=4.1
 XCP outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCN outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XRU vdda bus_u 0 sky130_fd_pr__res_high_po w=6 l=27.4
-XRR vdda bus_r 0 sky130_fd_pr__res_high_po w=6 l=27.4
+XRU vdda bus_u 0 sky130_fd_pr__res_high_po w=5.73 l=26.11
+XRR vdda bus_r 0 sky130_fd_pr__res_high_po w=5.73 l=26.11
 
 .control
 save v(vgate) v(opa_out) i(vprobe)
@@ -50,5 +50,10 @@ let pm_deg = 180 + crossover_phase
 let crossover_mhz = crossover/1e6
 let dc_gain_db = loop_db[0]
 print pm_deg crossover_mhz dc_gain_db
+
+* report the simulation cost
+rusage all
+rusage all > rusage.txt
+shell sed -n -e s/^Transient.timepoints/timepoints/p -e s/^Total.iterations/newton_iterations/p -e s/^Total.analysis.time.*.seconds./cpu_s/p rusage.txt
 .endc
 .end

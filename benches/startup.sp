@@ -3,30 +3,28 @@ bias start-up after the supply ramp
 * supplies ramp in 2 us through 1 ohm, reference current follows
 VSUPA supply_a 0 PWL(0 0 2u {vdd} 20u {vdd})
 RSUPA supply_a vdda 1
-VSUPD supply_d 0 PWL(0 0 2u {vdd} 20u {vdd})
-RSUPD supply_d vddd 1
 IREF iref 0 PWL(0 0 2u 50u 20u 50u)
 
 * bias loop
 XBIAS iref sense vgate vcas vsplit vbn vdda 0 ebecal_bias
 XOPA sense iref vgate vbn vdda 0 ebecal_opamp
 
-* gate-line loads at mid scale (code 512), switch gates held at the logic supply
+* gate-line loads at mid scale (code 512), switch gates held at the drivers' supply
 XARRAY outp outn bus_u nref
-+ vddd vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd
++ vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vgate vcas 0 ebecal_array
-XLSBS outp outn bus_r nref vsplit 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd 0 vddd 0 vdda 0 ebecal_lsbs
-XCALDAC outp outn bus_u bus_r 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd 0 0 vddd vgate vcas vdda 0 ebecal_caldac
+XLSBS outp outn bus_r nref vsplit 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda 0 vdda 0 vdda 0 ebecal_lsbs
+XCALDAC outp outn bus_u bus_r 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda 0 0 vdda vgate vcas vdda 0 ebecal_caldac
 
 * output and bus loads
 XRP vdda outp sky130_fd_pr__res_generic_po w=4 l=4.1
 XRN vdda outn sky130_fd_pr__res_generic_po w=4 l=4.1
 XCP outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCN outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XRU vdda bus_u 0 sky130_fd_pr__res_high_po w=6 l=27.4
-XRR vdda bus_r 0 sky130_fd_pr__res_high_po w=6 l=27.4
+XRU vdda bus_u 0 sky130_fd_pr__res_high_po w=5.73 l=26.11
+XRR vdda bus_r 0 sky130_fd_pr__res_high_po w=5.73 l=26.11
 
 .control
 save v(supply_a) v(vgate) v(vcas) v(vsplit)
@@ -42,5 +40,10 @@ if startup_us lt 0
   let startup_us = 0
 end
 print startup_us
+
+* report the simulation cost
+rusage all
+rusage all > rusage.txt
+shell sed -n -e s/^Transient.timepoints/timepoints/p -e s/^Total.iterations/newton_iterations/p -e s/^Total.analysis.time.*.seconds./cpu_s/p rusage.txt
 .endc
 .end

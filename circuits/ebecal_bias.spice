@@ -2,35 +2,35 @@
 .subckt ebecal_bias iref sense vgate vcas vsplit vbn vdda vssa
 
 * reference string, carries iref
-XRA1 vdda ra1 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ 3.0 kohm segment, 35 um2 for 0.6% sigma; four give a 0.6 V drop at 50 uA
-XRA2 ra1 ra2 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRA3 ra2 ra3 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRA4 ra3 iref vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
+XRA1 vdda ra1 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ 3.0 kohm segment, 72 um2 for 0.24% sigma in the kit model; four give a 0.6 V drop at 50 uA
+XRA2 ra1 ra2 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRA3 ra2 ra3 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRA4 ra3 iref vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
 
 * Build the replica load from five copies of the reference string, so every segment carries
 * 50 uA at the same voltage. XRT across one segment trims the ratio from 5 to 5.004, which
 * makes the unit 250.2 uA (64 LSB of 3.910 uA) from 50 uA.
-XRB1 vdda rb1 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRB2 rb1 rb2 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRB3 rb2 rb3 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRB4 rb3 sense vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRC1 vdda rc1 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRC2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRC3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRC4 rc3 sense vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRD1 vdda rd1 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRD2 rd1 rd2 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRD3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRD4 rd3 sense vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRE1 vdda re1 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRE2 re1 re2 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRE3 re2 re3 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRE4 re3 sense vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRF1 vdda rf1 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRF2 rf1 rf2 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRF3 rf2 rf3 vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRF4 rf3 sense vssa sky130_fd_pr__res_high_po w=2 l=17.5 $ as XRA1
-XRT vdda rf1 vssa sky130_fd_pr__res_high_po w=0.35 l=190 $ 186 kohm across XRF1 gives a ratio of 5.0040 (5.0038 to 5.0041 over the corners)
+XRB1 vdda rb1 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRB2 rb1 rb2 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRB3 rb2 rb3 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRB4 rb3 sense vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRC1 vdda rc1 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRC2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRC3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRC4 rc3 sense vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRD1 vdda rd1 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRD2 rd1 rd2 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRD3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRD4 rd3 sense vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRE1 vdda re1 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRE2 re1 re2 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRE3 re2 re3 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRE4 re3 sense vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRF1 vdda rf1 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRF2 rf1 rf2 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRF3 rf2 rf3 vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRF4 rf3 sense vssa sky130_fd_pr__res_high_po w=2.85 l=25.445 $ as XRA1
+XRT vdda rf1 vssa sky130_fd_pr__res_high_po w=0.35 l=190 $ 190 kohm across XRF1 gives a ratio of 5.0040 (5.0038 to 5.0041 over the corners)
 
 * replica unit
 XM1 src vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the unit's M1

@@ -2,8 +2,8 @@
 .subckt ebecal_comparator bus_u bus_r swap clk cmp vbn vdda vssa
 
 * bus loads
-XRA vdda loada vssa sky130_fd_pr__res_high_po w=6 l=27.4 $ 1.55 kohm, 3.0 mV a code at tt and 3.3 mV at ss_cold; 164 um2 for 0.28% sigma
-XRB vdda loadb vssa sky130_fd_pr__res_high_po w=6 l=27.4 $ matched to XRA
+XRA vdda loada vssa sky130_fd_pr__res_high_po w=5.73 l=26.11 $ 1.55 kohm, 3.0 mV a code at tt and 3.3 mV at ss_cold; 150 um2, 0.17% sigma in the kit model
+XRB vdda loadb vssa sky130_fd_pr__res_high_po w=5.73 l=26.11 $ matched to XRA
 
 * swap crossbar
 * Make the crossbar break only after the other pair has closed, so that the buses never float.
@@ -21,8 +21,8 @@ XS4 bus_r off_b loada loada sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=
 XP1 prea loada ptail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2 for 2.3 mV pair sigma (mismatch.csv), gain about 6
 XP2 preb loadb ptail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XP1
 XP0 ptail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 x the bias diode, 20 uA at tt
-XR1 vdda prea vssa sky130_fd_pr__res_high_po w=0.5 l=61 $ 40 kohm, 0.4 V drop keeps the latch inputs near vdda - 0.4 V
-XR2 vdda preb vssa sky130_fd_pr__res_high_po w=0.5 l=61 $ matched to XR1
+XR1 vdda prea vssa sky130_fd_pr__res_high_po w=0.69 l=86.815 $ 41 kohm, 0.4 V drop keeps the latch inputs near vdda - 0.4 V
+XR2 vdda preb vssa sky130_fd_pr__res_high_po w=0.69 l=86.815 $ matched to XR1
 
 * clock
 XCI clk vssa vssa vdda vdda clkb sky130_fd_sc_hd__inv_2

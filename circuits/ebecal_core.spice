@@ -48,6 +48,8 @@ Xbuf_calc3 calc3 vssd vssd vddd vddd d_calc3 sky130_fd_sc_hd__buf_2 $ one driver
 Xbuf_calc4 calc4 vssd vssd vddd vddd d_calc4 sky130_fd_sc_hd__buf_2 $ one driver input
 Xbuf_calc5 calc5 vssd vssd vddd vddd d_calc5 sky130_fd_sc_hd__buf_2 $ one driver input
 Xbuf_calc6 calc6 vssd vssd vddd vddd d_calc6 sky130_fd_sc_hd__buf_2 $ one driver input
+* Gates of bus switches, route switches and the comparator sit at the vdda level, as the drivers'
+* outputs do, so that a gap between the two supplies moves no compared current.
 Xbuf_sel0 sel0 vssa vssa vdda vdda d_sel0 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
 Xbuf_sel1 sel1 vssa vssa vdda vdda d_sel1 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
 Xbuf_sel2 sel2 vssa vssa vdda vdda d_sel2 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
@@ -64,8 +66,8 @@ Xbuf_sel12 sel12 vssa vssa vdda vdda d_sel12 sky130_fd_sc_hd__buf_4 $ a driver f
 Xbuf_sel13 sel13 vssa vssa vdda vdda d_sel13 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
 Xbuf_sel14 sel14 vssa vssa vdda vdda d_sel14 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
 Xbuf_ref_on ref_on vssa vssa vdda vdda d_ref_on sky130_fd_sc_hd__buf_8 $ seven driver force inputs and the 115 fF bus switches of the legs
-Xbuf_swap swap vssd vssd vddd vddd d_swap sky130_fd_sc_hd__buf_2 $ the comparator crossbar
-Xbuf_cal_mode cal_mode vssd vssd vddd vddd d_cal sky130_fd_sc_hd__buf_8 $ 28 driver bypass inputs and the clock gate
+Xbuf_swap swap vssa vssa vdda vdda d_swap sky130_fd_sc_hd__buf_2 $ the comparator crossbar
+Xbuf_cal_mode cal_mode vssa vssa vdda vdda d_cal sky130_fd_sc_hd__buf_8 $ 28 driver bypass inputs and the clock gate
 Xbuf_route cal_route vssa vssa vdda vdda d_route sky130_fd_sc_hd__buf_2 $ the calibration DAC's bus route, 42 fF
 Xinv_route cal_route vssa vssa vdda vdda d_routeb sky130_fd_sc_hd__inv_2 $ the calibration DAC's output route, 42 fF
 Xbuf_done done_in vssd vssd vddd vddd cal_done sky130_fd_sc_hd__buf_2 $ output pin
@@ -116,5 +118,5 @@ Xdrv_c6 d_calc6 vssa master_open master_hold slave_open slave_hold cp6 cn6 vdda 
 
 * comparator clock, running only while the reference is on the bus
 * The AND gate opens right after the rising edge that raises ref_on, so the first trial keeps its full reset phase.
-Xgate_cmp clk_cal_i d_ref_on vssd vssd vddd vddd clk_cmp sky130_fd_sc_hd__and2_2 $ one comparator clock input
+Xgate_cmp clk_cal_i d_ref_on vssa vssa vdda vdda clk_cmp sky130_fd_sc_hd__and2_2 $ one comparator clock input
 .ends ebecal_core

@@ -9,7 +9,7 @@ XMM2 d master_hold master vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XMM3 master_out master vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inv_4 strength, charges the slave node through the pass gate
 XMM4 master_out master vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet for mobility
 
-* slave latch, open while clk is low
+* slave latch, open while clk is low or cal is high
 XMS1 master_out slave_open slave vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the master within 40 ps of the clock edge at tt
 XMS2 master_out slave_hold slave vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the nfet, full swing both ways
 XMS3 latched slave vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inv_4 strength, 44 to 59 ps into the 10 to 20 fF of the complement stage (inverter_delay.csv)

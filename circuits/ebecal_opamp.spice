@@ -15,6 +15,6 @@ XM6 out out1 vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160
 XM7 out nbias vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 x the tail, about 85 uA
 
 * Miller compensation
-XRZ out1 zero vssa sky130_fd_pr__res_high_po w=1 l=14 $ 4.8 kohm, well above 1/gm of XM6, so the zero lands near the output pole
+XRZ out1 zero vssa sky130_fd_pr__res_high_po w=0.69 l=9.345 $ 4.9 kohm, well above 1/gm of XM6, so the zero lands near the output pole
 XCC zero out sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, crossover near 17 MHz with about 80 deg margin at every corner
 .ends ebecal_opamp
