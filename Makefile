@@ -5,7 +5,7 @@ RTL := rtl/ebecal_pkg.sv rtl/ebecal_ctrl.sv rtl/ebecal_datapath.sv rtl/ebecal_lo
 CONFIG := signoff/ebecal.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps logic tables code test converter signoff clean
+.PHONY: all deps logic tables code test converter converter-clocked signoff clean
 
 all: logic
 
@@ -39,9 +39,27 @@ test: deps logic
 	$(PYTHON) -m pytest -q tests
 
 # whole converter at typical: figures and a plot of the output
+# The plot is drawn even when a figure misses its limit, and the target then fails with signoff's status.
 converter: deps logic
-	signoff sim $(CONFIG) converter --corner tt
-	$(PYTHON) measure/plot_converter.py build/signoff/ebecal.sim.converter/spec/converter/tt doc/converter_tt.png
+	signoff sim $(CONFIG) converter --corner tt; status=$$?; \
+	$(PYTHON) measure/plot_converter.py build/signoff/ebecal.sim.converter/spec/converter/tt doc/converter_tt.png \
+	&& exit $$status
+
+# whole converter with clk_dac running through reset and calibration, on mismatch samples at typical
+# signoff draws mismatch only for a row with two or more samples, so a configuration made here adds
+# that row as a stretch row, and the deck's clock start is moved by --at.
+CLOCKED := build/converter_clocked.toml
+converter-clocked: deps logic
+	printf '%s\n' 'include = "$(CONFIG)"' '' \
+	  '[[bench]]' 'name = "converter_clocked"' 'deck = "benches/converter.sp"' \
+	  'post = "python3 measure/converter.py"' 'minutes = 240' '' \
+	  '[[spec]]' 'name = "clocked_sine"' \
+	  'about = "Whole converter with clk_dac running through reset and calibration: worst sampled error"' \
+	  'figure = "converter_clocked.sine_error_lsb"' 'max = 1.0' 'unit = "LSB"' 'stretch = true' \
+	  'samples = 2' 'corners = ["tt"]' 'reason = "a long run outside CI, at typical only"' > $(CLOCKED)
+	signoff sim $(CLOCKED) converter_clocked --corner tt --at dac_early=4400 -j 2; status=$$?; \
+	for log in build/signoff/converter_clocked.sim.converter_clocked/spec/converter_clocked/*/post.log; do \
+	  echo "== $$log"; grep -E '^(slot|table|cal_done|worst)' $$log; done; exit $$status
 
 signoff: logic
 	signoff run -j $(JOBS) $(CONFIG)

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the specification and
 working concrete cases through it. Each finding below names the case that fails, how bad it is,
 what was changed, and the testbench row or run that covers it. A second review of the plan added
-cases 8 to 11.
+cases 8 to 11, and a review of the first cut with ngspice's own cost counts added cases 12 to 20.
 
 .. list-table::
    :header-rows: 1
@@ -78,9 +78,12 @@ cases 8 to 11.
        held by clk_dac coupling, or calibration DAC bits that reach the output a sample late, would
        still pass its sampled-error row.
      - medium
-     - Not fixed yet. The linearity testbench calibrates mismatched samples with clk_dac stopped and
-       checks their trim codes against DC searches of the same draw.
-     - open, in signoff/pending (converter_mismatch)
+     - `make converter-clocked` runs the converter testbench with clk_dac running through reset and
+       calibration on two fixed mismatch samples at tt, outside CI because of its cost. The linearity
+       testbench calibrates mismatched samples with clk_dac stopped and checks their trim codes against
+       DC searches of the same draw.
+     - `make converter-clocked`, whose run had not finished yet; open in signoff/pending
+       (converter_mismatch)
    * - 10
      - Making the splitter legs the reference's cascode forces every unit's cascode to the legs' total
        size, about 256 times the source's area, set by the legs' matching.
@@ -96,3 +99,67 @@ cases 8 to 11.
      - Not built yet: linearity runs that calibrate at one temperature end and sweep at the other, and
        the temperature change after which rst_n must be pulsed again.
      - open, in signoff/pending (temperature_drift)
+   * - 12
+     - No converter or linearity figure existed. A whole calibration cost about 144,000 Newton
+       iterations, the converter deck stepped clk_dac through reset and calibration with its step capped
+       at 1 ns, and the DC sweep of the whole core fell back to gmin stepping about every second code.
+     - high
+     - clk_dac stays low through reset and calibration in the converter testbench and starts 256 clk_cal
+       cycles after the release, the deck sets its step limit, clk_cal starts four cycles before the
+       release, ngspice's truncation tolerance is restored to 3 (XSPICE had cut it to 1), and the binary
+       legs are unit devices with m and mult (177 fewer MOSFETs). The DC sweeps run on the current cells
+       alone (benches/sweeps.sp), which still fall back to gmin stepping.
+     - converter rows in CI; every testbench's counts in the README; linearity rows still open
+   * - 13
+     - The rig tied the core's cal_route to cal_mode, so the sweep deck's route source drove a net that
+       nothing else touched. The sweep after the table equalled the sweep before it.
+     - high
+     - cal_route has its own net, driven from the logic's cal_mode only in the transient decks. The
+       linearity testbench fails unless the two sweeps differ at code 0 by 2(K0 - 64) LSB/4.
+     - inl_after and dnl_after rows, with pytest cases of the check
+   * - 14
+     - trim_codes compared the floor average (126 - d)/2 with the mean of the DC crossings, so a perfect
+       SAR lay 0 to 1 code below and failed on about one sample in four, while a SAR one code high in both
+       orientations passed.
+     - medium
+     - The centred balance (127 - d)/2 is compared, so a perfect SAR lies within 0.5 code.
+     - trim_codes row, with pytest cases
+   * - 15
+     - With clk_dac stopped high after normal operation, the clock gate kept its enable and the gated
+       clock stayed high. Cal opened only the drivers' masters, so a recalibration clamped every entry.
+     - medium
+     - Cal turns off the split's pass gate and forces both slave phases open.
+     - benches/clock.sp at three corners (slave_follows = 1; 0 with the old clock)
+   * - 16
+     - The bus switch gates of the units and of the compared legs came from vddd buffers while the
+       conversion switches sit at vdda. With the supplies 0.18 V apart every unit is trimmed about
+       0.55 LSB short.
+     - medium
+     - Every buffer that drives a bus switch, a route switch, the comparator or the driver bypass runs
+       from vdda.
+     - crossings with the supplies apart (not run yet); dnl_after row
+   * - 17
+     - The comparator loads, preamplifier loads, bias strings and Miller zero resistor used
+       res_high_po widths that the kit does not draw, so their model was used away from its fitted widths.
+     - medium
+     - Each is at a kit width (5.73, 0.69, 2.85 and 0.69 um) with its resistance kept.
+     - opamp, startup and comparator testbenches at three corners
+   * - 18
+     - fullscale_ma fitted the slope of outp - outn, which moves 2 LSB a code, and printed 8 mA.
+     - low
+     - The slope is halved.
+     - pytest known-answer case (4.000 mA)
+   * - 19
+     - ngspice lowercases the d_cosim model line, so from a checkout whose path has a capital letter the
+       logic's image was not found, ngspice only warned, and no calibration ran.
+     - medium
+     - Each deck links the image into its run folder and names it there. Every co-simulated testbench
+       fails when ngspice reports either warning.
+     - pytest cases on logs with each warning
+   * - 20
+     - The co-simulation wrapper asserted reset only on the first clk_cal edge, so the logic's outputs
+       were unknown through reset while clk_cal was stopped.
+     - medium
+     - The wrapper gives its reset input a falling edge at time zero, so the logic sits in reset while
+       rst_n is low, as the level-sensitive reset of the silicon does.
+     - converter and linearity testbenches, which start clk_cal four cycles before the release

@@ -69,7 +69,11 @@ Logic clocked twice on every edge
 
 Asynchronous reset with no edge
    A reset input that is low from time zero gives an asynchronous reset no edge in the simulator.
-   The co-simulation wrapper asserts the reset on the first clk_cal edge.
+   The co-simulation wrapper first asserted the reset on the first clk_cal edge, which left every
+   logic output unknown until clk_cal ran. With clk_cal started just before the release, the outn
+   current read in reset was about zero instead of 4.1 mA. The wrapper now holds its reset input
+   high for the first picosecond, so a reset pin that is low from time zero still gives the falling
+   edge, and the logic sits in reset while rst_n is low whether clk_cal runs or not.
 
 Parameters inside control measures
    A measure written as when v(rst_n)={vdd/2} inside .control is never evaluated, so the reset and
@@ -89,3 +93,37 @@ Simulation time of the whole converter
    the reference is on the bus, and a driver cut from 44 to 23 transistors (its clock phases made
    once in ebecal_clock) were added, and the next run at tt had still not finished after 75 CPU
    minutes. This is not solved yet, and it sets the CI time.
+
+Calibration with clk_dac stopped high
+   The clock gate is transparent only while its clock is low, so with clk_dac stopped high it kept
+   its enable and the gated clock stayed high. Cal opened only the drivers' masters, so the slaves
+   never passed the SAR code and a recalibration by rst_n would clamp every table entry. Cal now
+   turns off the split's pass gate and forces gated_d low and gated_b high, which opens the slaves
+   too. benches/clock.sp runs the clock with cal low, stops it high and raises cal; the old clock
+   gave slave_follows = 0.
+
+Slave drivers as gates slowed the clock
+   A first repair made the slave phase drivers NAND and NOR gates. Their extra gate load on gated_b
+   moved the switch edge 18 to 27 ps later and spread the phase lines by 49 ps at tt. The split is
+   forced instead, and the phase drivers are as they were.
+
+Settle testbench lost the current cells
+   When the current cells, bias loop and comparator moved into ebecal_cells, the settle deck
+   included only ebecal_core and ngspice stopped at an unknown subcircuit. The deck includes both.
+
+Quoting inside ngspice's shell command
+   ngspice's shell command drops quotes and closes up the spaces around an equals sign, so a shell
+   line with parentheses or quoted patterns fails. The lines that print the cost figures use none.
+
+Truncation tolerance under XSPICE
+   ngspice lowers trtol from 7 to 1 for a circuit with XSPICE devices, so the whole-converter run at tt
+   took 233,671 Newton iterations and rejected 13,820 of its 60,848 timepoints. At 3 it takes 165,784
+   iterations and gives the same table and sampled error. At 7 it stored a table 14 codes away at its
+   ends, so the comparator's decisions depend on the accuracy of the bus settling, and 3 was kept.
+
+DC sweeps of the current cells
+   Sweeping the current cells alone, with the switch gates held at their drivers' DC levels, still fell
+   back to gmin stepping 71 times at tt sample 1, where a unit and the splitter legs switch together.
+   Each 64-code segment is swept in the opposite direction to the last, so that one unit switches
+   between segments, and the bias loop, buses and comparator latches get nodesets. This is not solved
+   yet, and the linearity rows have no figure.

@@ -80,3 +80,54 @@ def crossing(codes, differences):
     index = changes[0]
     low, high = differences[index], differences[index + 1]
     return float(codes[index] + (codes[index + 1] - codes[index]) * low / (low - high))
+
+
+def table_shift(before, after, entry):
+    """Change of outp - outn at code 0 between the sweep before the table and the one with it.
+
+    Returns the measured and the expected change in calibration DAC steps (LSB/4). The LSB is the
+    before sweep's own full scale over 1023 codes, and the differential level moves two LSB a code. The
+    entry moves one step from outn to outp per code above 64, which changes the difference by two steps.
+    """
+    before = _levels(before, "before", 1024)
+    after = _levels(after, "after", 1024)
+    if not np.isfinite(entry) or entry != int(entry) or not 0 <= entry <= 127:
+        raise MeasurementError(f"entry: {entry} is not a calibration DAC code")
+    step = endpoint_lsb(before) / 2 / 4
+    return (after[0] - before[0]) / step, 2.0 * (entry - 64)
+
+
+def table_shift_tolerance(expected):
+    """Allowed distance, in steps, of a measured table shift from the expected one.
+
+    One step covers the calibration DAC's differential error between two codes, and a tenth of the shift
+    its gain error (the half-size source has about 3% sigma)."""
+    return 1.0 + 0.1 * abs(expected)
+
+
+def check_table_shift(measured, expected):
+    """Fail unless the table shift measured at code 0 matches the stored entry."""
+    tolerance = table_shift_tolerance(expected)
+    if not abs(measured - expected) <= tolerance:
+        raise MeasurementError(f"outp - outn at code 0 moved by {measured:.2f} steps with the table, expected "
+                               f"{expected:.0f} +- {tolerance:.2f}; is the calibration DAC routed to the outputs?")
+    return tolerance
+
+
+def trim_distance(unit_error, crossings):
+    """Distance in codes of a unit's centred balance from the mean of its two DC crossings.
+
+    The controller reports d = 126 - (k0 + k1), where each SAR code k is the code just below its
+    crossing, so the centred balance (127 - d) / 2 = (k0 + k1 + 1) / 2 lies within half a code of the
+    crossings' mean for a perfect search."""
+    crossings = _levels(crossings, "crossings", count=2, least=2)
+    if not np.isfinite(unit_error) or unit_error != int(unit_error):
+        raise MeasurementError(f"unit error: {unit_error} is not a whole number of steps")
+    return (127 - unit_error) / 2 - float(np.mean(crossings))
+
+
+def trim_error(unit_errors, crossings):
+    """Largest trim distance over the units, from lists of unit errors and pairs of crossings."""
+    if len(unit_errors) != len(crossings) or not unit_errors:
+        raise MeasurementError(f"{len(unit_errors)} unit errors and {len(crossings)} pairs of crossings")
+    return max(abs(trim_distance(error, pair)) for error, pair in zip(unit_errors, crossings))

@@ -1,12 +1,8 @@
-"""Linearity testbench: calibration on transistors, then DC sweeps of the same mismatch sample.
-
-The first ngspice run calibrates with clk_dac stopped and reports the stored table and unit errors.
-The second run holds the drivers in their bypass, so every code settles at DC, and sweeps the 1024 codes
-before and after the table, and 21 codes around every unit's trim code in both orientations.
-"""
+"""Linearity testbench of one mismatch sample."""
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,15 +10,22 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
-from linearity import MeasurementError, crossing, dnl, inl  # noqa: E402
+from linearity import (MeasurementError, check_table_shift, crossing, dnl, inl,  # noqa: E402
+                       table_shift, table_shift_tolerance, trim_distance)
 from waves import run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+CALIBRATION = ROOT / "benches/calibration.sp"
+SWEEPS = ROOT / "benches/sweeps.sp"
 UNITS = 15
 SEQ = [7, 8, 6, 9, 5, 10, 4, 11, 3, 12, 2, 13, 1, 14, 0]
-CAL_CYCLES_MAX = 240
 SAME_DRAW_PPM = 300
-WINDOW = 10
+WINDOW = 6
+BRIDGE = 6
+
+# d_cosim only warns on these, and the logic's outputs then stay undriven
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator input counts")
+FALLBACKS = r"(?mi)^.*(starting (dynamic |true )?gmin stepping|starting source stepping|transient op started)"
 
 
 def environment():
@@ -30,24 +33,7 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasurementError(f"not set: {', '.join(missing)}; run this under signoff")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-
-
-def ngspice(deck, log):
-    print(f"running ngspice on {deck.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in done.stdout.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*aborted", line)]
-    if done.returncode != 0 or bad:
-        raise MeasurementError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    return done.stdout
-
-
-def value(text, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if not found:
-        raise MeasurementError(f"the log has no value of {name}")
-    return float(found[-1])
+    return Path(os.environ["SIGNOFF_DIR"])
 
 
 def kit_cells(folder):
@@ -64,177 +50,239 @@ def kit_cells(folder):
     return path
 
 
-def includes(folder):
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    return (f".include {header}\n.include {netlist}\n.include {kit_cells(folder)}\n"
-            f".include {ROOT}/circuits/ebecal_core.spice\n.include {ROOT}/benches/rig.inc\n")
+def start_up(folder):
+    """ngspice's start-up file for both runs: signoff's own, less its HSPICE compatibility.
+
+    In HSPICE compatibility ngspice solves every point of a DC sweep from scratch, which falls back to gmin
+    stepping at most codes. The compatibility also changes the order in which mismatch is drawn, so both
+    runs of a sample use the same file and draw the same mismatch."""
+    given = Path(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    lines = given.read_text().splitlines() if os.environ.get("SPICE_USERINIT_DIR") and given.is_file() else []
+    lines = [line for line in lines if not re.match(r"\s*set\s+ngbehavior\b", line)]
+    if not any(re.match(r"\s*set\s+num_threads\b", line) for line in lines):
+        lines.insert(0, "set num_threads=1")
+    path = folder / "spice"
+    path.mkdir(exist_ok=True)
+    (path / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return path
 
 
-def calibration_deck(folder):
-    """Transient calibration with clk_dac stopped; reads the outn current in reset as the draw's fingerprint."""
-    logic = (ROOT / "benches/logic.inc").read_text().replace("$ROOT", str(ROOT))
-    codes = "\n".join(f"Vcode{bit} code{bit} 0 {{vdd*{(512 >> bit) & 1}}}" for bit in range(10))
-    stop_us = 6.2 + CAL_CYCLES_MAX * 0.05
-    deck = folder / "calibration.sp"
-    deck.write_text(f"""* Ebecal calibration with clk_dac stopped
-{includes(folder)}.include {ROOT}/benches/powerup.inc
-{logic}
-* clk_dac stopped, clk_cal running, code at mid scale
-Vclk_dac clk_dac 0 0
-Vclk_cal clk_cal_src 0 pulse(0 {{vdd}} 1200n 200p 200p 24.8n 50n)
-Rclk_cal clk_cal_src clk_cal 50
-{codes}
-
-.control
-save i(vmn) v(cal_done) v(rst_n) v(cal_error)
-tran 20n {stop_us:.2f}u 4u
-meas tran reset_outn find i(vmn) at=4.8u
-let half = vecmax(v(rst_n)) / 2
-meas tran t_rel when v(rst_n)=$&half rise=1
-meas tran t_done when v(cal_done)=$&half rise=1
-meas tran error_level find v(cal_error) at={stop_us - 0.01:.2f}u
-let cal_cycles = (t_done - t_rel) / 50n
-print cal_cycles
-.endc
-.end
-""")
-    return deck
+def compose(deck, folder, includes, params=None):
+    """The bench's deck with the sample's includes after its title and its own parameters before .end."""
+    lines = deck.read_text().splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not lines or not ends:
+        raise MeasurementError(f"{deck}: no title line or no .end")
+    body = lines[1:ends[-1]]
+    if params:
+        (folder / "sample.inc").write_text("* values of this sample\n" + "".join(f"{line}\n" for line in params))
+        body.append(f".include {folder / 'sample.inc'}")
+    path = folder / deck.name
+    path.write_text("\n".join([lines[0]] + [f".include {name}" for name in includes] + body + [".end"]) + "\n")
+    return path
 
 
-def sweep_deck(folder, vdd, table, errors):
-    """DC sweeps of the same core: bypassed drivers, codes from behavioural bench sources."""
-    level = "floor(v(code)/64 + 0.01)"
-    therm = "\n".join(f"Btherm{unit} therm{unit} 0 v = {vdd} * ({level} > {SEQ.index(unit) - 0.5} ? 1 : 0)"
-                      for unit in range(UNITS))
-    lsbs = "\n".join(f"Blsb{bit} lsb{bit} 0 v = {vdd} * (floor(v(code)/{2 ** bit} + 0.01) - 2 * floor(v(code)/{2 ** (bit + 1)} + 0.01))"
-                     for bit in range(6))
-    entry = " + ".join(f"{table[m]} * ({level} > {m - 0.5} ? 1 : 0) * ({level} < {m + 0.5} ? 1 : 0)" for m in range(16))
-    trim = f"(v(apply) > 0.5 ? ({entry}) : floor(v(trim) + 0.01))"
-    calc = "\n".join(f"Bcalc{bit} calc{bit} 0 v = {vdd} * (floor({trim}/{2 ** bit} + 0.01) - 2 * floor({trim}/{2 ** (bit + 1)} + 0.01))"
-                     for bit in range(7))
-    sel = "\n".join(f"Vsel{unit} sel{unit} 0 0" for unit in range(UNITS))
-    steps = [f"op\nlet reset_outn = i(vmn)\nprint reset_outn",
-             "alter vroute dc = 0", "alter vref_on dc = 0",
-             "alter vtrim dc = 64", "dc vcode 0 1023 1", "wrdata before.txt i(vmp) i(vmn)",
-             "alter vapply dc = 1", "dc vcode 0 1023 1", "wrdata after.txt i(vmp) i(vmn)",
-             "alter vapply dc = 0", "alter vcode dc = 0", f"alter vroute dc = {vdd}", f"alter vref_on dc = {vdd}"]
-    for slot, unit in enumerate(SEQ):
-        low, high = search_window(errors[slot])
-        steps.append(f"alter vsel{unit} dc = {vdd}")
-        for orientation in (0, 1):
-            steps.append(f"alter vswap dc = {vdd * orientation}")
-            steps.append(f"dc vtrim {low} {high} 1")
-            steps.append(f"wrdata trim_{slot}_{orientation}.txt v(xcore.xcmp.prea)-v(xcore.xcmp.preb)")
-        steps.append(f"alter vsel{unit} dc = 0")
-    deck = folder / "sweeps.sp"
-    deck.write_text(f"""* Ebecal DC sweeps of the calibrated sample
-{includes(folder)}
-* Shunt every node with 1 Tohm, so that the latches' dynamic nodes have a DC path, and allow more Newton
-* iterations, so that fewer codes that flip many switches fall back to gmin stepping.
-.option rshunt=1e12 itl1=500 itl2=500
-
-* supplies and static pins
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Vssa vssa 0 0
-Vssd vssd 0 0
-Vclk_dac clk_dac 0 0
-Vclk_cal clk_cal 0 {vdd}
-Vrst rst_n 0 0
-{"".join(f"Vcode{bit} code{bit} 0 0{chr(10)}" for bit in range(10))}
-* drivers held in their bypass; calibration DAC on the buses until the output sweeps
-Vcal_mode cal_mode 0 {vdd}
-Vroute cal_route 0 {vdd}
-Vref_on ref_on 0 0
-Vswap swap 0 0
-Vdone done_in 0 0
-Verror error_in 0 0
-{sel}
-
-* codes
-Vcode code 0 0
-Vtrim trim 0 64
-Vapply apply 0 0
-{therm}
-{lsbs}
-{calc}
-
-.control
-{chr(10).join(steps)}
-.endc
-.end
-""")
-    return deck
+def ngspice(deck, init):
+    """Run one deck in its folder with the given start-up folder; the log text and the run's CPU seconds."""
+    print(f"running ngspice on {deck.name}", flush=True)
+    log = deck.with_suffix(".log")
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, ROOT=str(ROOT), SPICE_USERINIT_DIR=str(init), OMP_NUM_THREADS="1"))
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    bad = re.findall(r"(?m)^.*(?:\bError\b|\bERROR\b|Fatal|Timestep too small|aborted|failed!).*$", text)
+    if done.returncode != 0 or bad:
+        raise MeasurementError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:3]}; see {log}")
+    return text, end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
 
 
-def search_window(error):
-    """Codes searched at DC around a unit's averaged SAR code, wide enough for the comparator's offset.
-
-    The bus difference is monotonic in the code, so a crossing found in the window is the crossing of a
-    search over all 128 codes."""
-    centre = (126 - error) / 2
-    return max(0, int(centre) - WINDOW), min(127, int(centre) + WINDOW + 1)
+def value(text, name):
+    found = re.findall(rf"(?m)(?:^|\s){name}\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasurementError(f"the log has no value of {name}")
+    return float(found[-1])
 
 
-def read_columns(path, count):
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 * count:
-        raise MeasurementError(f"{path}: {table.shape[1]} columns, expected {2 * count}")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+def check_cosim(text):
+    """Fail on a co-simulation that did not load its logic."""
+    for message in COSIM_FAILURES:
+        if message.lower() in text.lower():
+            raise MeasurementError(f"the ngspice log says '{message}', so the logic was not co-simulated")
+
+
+def fallbacks(text):
+    """Number of gmin, source and transient stepping starts in a log."""
+    return len(re.findall(FALLBACKS, text))
+
+
+def cost(text, transient):
+    """Newton iterations, timepoints and analysis seconds from ngspice's rusage report."""
+    names = {"iterations": r"Total iterations\s*=\s*(\d+)", "analysis_s": r"Total analysis time \(seconds\)\s*=\s*(\S+)"}
+    if transient:
+        names["timepoints"] = r"Transient timepoints\s*=\s*(\d+)"
+    figures = {}
+    for name, pattern in names.items():
+        found = re.findall(pattern, text)
+        if not found:
+            raise MeasurementError(f"the ngspice log has no rusage line for {name}; did the run end?")
+        figures[name] = float(found[-1])
+    return figures
+
+
+def sweep_iterations(text):
+    """Newton iterations of both DC sweeps: the count after the direct one and the count the reset restarts."""
+    counts = [int(count) for count in re.findall(r"Total iterations\s*=\s*(\d+)", text)]
+    if len(counts) < 2:
+        raise MeasurementError("the sweep log lacks the iteration count of a sweep; did both sweeps run?")
+    return counts[0] + counts[-1]
+
+
+def calibration_report(text):
+    """Unit errors (LSB/4, by slot) and table entries that the co-simulation prints when calibration ends."""
+    errors = {int(slot): (int(unit), int(error))
+              for slot, unit, error in re.findall(r"(?m)ebecal_unit_error (\d+) (\d+) (-?\d+)\s*$", text)}
+    table = {int(m): int(k) for m, k in re.findall(r"(?m)ebecal_table (\d+) (\d+)\s*$", text)}
+    if sorted(errors) != list(range(UNITS)) or sorted(table) != list(range(16)):
+        raise MeasurementError(f"the co-simulation reported {len(errors)} unit errors and {len(table)} table entries, "
+                               f"expected {UNITS} and 16; did calibration finish?")
+    if any(errors[slot][0] != SEQ[slot] for slot in range(UNITS)):
+        raise MeasurementError("the co-simulation's switching order differs from the testbench's")
+    return {slot: errors[slot][1] for slot in range(UNITS)}, [table[m] for m in range(16)]
+
+
+def windows(errors):
+    """First code of each slot's search, 2 * WINDOW + 1 codes around the unit's centred balance."""
+    width = 2 * WINDOW + 1
+    return width, [min(max(int(round((127 - errors[slot]) / 2)) - WINDOW, 0), 128 - width) for slot in range(UNITS)]
+
+
+def read_table(path, rows):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: not readable as a table of numbers ({error})") from None
+    if table.shape != (rows, 7) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: shape {table.shape}, expected ({rows}, 7) finite values")
+    return table.T[1:]
+
+
+def searches_of(trim, difference, width, lows):
+    """Codes and prea - preb of each slot's search window, in rising code order.
+
+    A search holds BRIDGE more points than its window: the codes that carry it from 63 to 64 one bit a
+    step, or repeats of its last code."""
+    searches = []
+    for slot in range(UNITS):
+        rows = slice(1 + slot * (width + BRIDGE), 1 + (slot + 1) * (width + BRIDGE))
+        codes, first = np.unique(np.round(trim[rows]), return_index=True)
+        inside = (codes >= lows[slot]) & (codes < lows[slot] + width)
+        if not np.array_equal(codes[inside], np.arange(lows[slot], lows[slot] + width)):
+            raise MeasurementError(f"the search of slot {slot} does not hold codes {lows[slot]} to {lows[slot] + width - 1}")
+        searches.append((codes[inside], difference[rows][first[inside]]))
+    return searches
+
+
+def read_sweeps(folder, width, lows):
+    """outn in reset, trim searches by orientation and code sweeps from the two DC sweeps' tables.
+
+    direct.txt holds the reset state, the direct searches, the reset state again and the two code sweeps;
+    swapped.txt the reset state with swap set, then the swapped searches. The three reset points are
+    returned in that order."""
+    searches_end = UNITS * (width + BRIDGE)
+    code, trim, outp, outn, prea, preb = read_table(folder / "direct.txt", searches_end + 2050)
+    searches = [searches_of(trim, prea - preb, width, lows)]
+    sweeps = {}
+    for name, start in (("before", searches_end + 2), ("after", searches_end + 1026)):
+        rows = slice(start, start + 1024)
+        order = np.argsort(code[rows])
+        if not np.array_equal(np.round(code[rows][order]), np.arange(1024)):
+            raise MeasurementError(f"{folder / 'direct.txt'}: the {name} sweep does not hold every code once")
+        sweeps[name] = (outp - outn)[rows][order]
+    _, trim_swapped, _, outn_swapped, prea_swapped, preb_swapped = read_table(folder / "swapped.txt", searches_end + 1)
+    searches.append(searches_of(trim_swapped, prea_swapped - preb_swapped, width, lows))
+    return [outn[0], outn[searches_end + 1], outn_swapped[0]], searches, sweeps
 
 
 def main():
-    folder, vdd = environment()
+    folder = environment()
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    init = start_up(folder)
 
-    # calibration
-    log = ngspice(calibration_deck(folder), folder / "calibration.log")
-    cycles = value(log, "cal_cycles")
-    print(f"cal_cycles = {cycles:.1f}")
-    errors = {int(slot): int(error) for slot, _, error in re.findall(r"(?m)^ebecal_unit_error (\d+) (\d+) (-?\d+)", log)}
-    table = {int(m): int(k) for m, k in re.findall(r"(?m)^ebecal_table (\d+) (\d+)", log)}
-    if len(errors) != UNITS or len(table) != 16:
-        raise MeasurementError(f"calibration reported {len(errors)} unit errors and {len(table)} table entries; did it finish?")
-    reset_cal = value(log, "reset_outn")
+    # calibrate the whole core
+    text, calibration_cpu = ngspice(compose(CALIBRATION, folder, includes + [kit_cells(folder)]), init)
+    check_cosim(text)
+    calibration = cost(text, transient=True)
+    errors, table = calibration_report(text)
+    reset_calibration = value(text, "reset_outn")
+    for name in ("t_rel", "t_done", "cal_cycles", "cal_error"):
+        print(f"{name} = {value(text, name):.6g}")
 
-    # sweeps of the same draw
-    log = ngspice(sweep_deck(folder, vdd, table, errors), folder / "sweeps.log")
-    drift_ppm = abs(value(log, "reset_outn") / reset_cal - 1) * 1e6
+    # sweep the current cells of the same draw at DC
+    width, lows = windows(errors)
+    params = [".param " + " ".join(f"k{m}={entry}" for m, entry in enumerate(table)), f".param width={width}",
+              ".param " + " ".join(f"low{slot}={low}" for slot, low in enumerate(lows))]
+    text, sweep_cpu = ngspice(compose(SWEEPS, folder, includes, params), init)
+    iterations = sweep_iterations(text)
+    steppings = fallbacks(text)
+    print(f"sweep_fallbacks = {steppings}")
+    if steppings:
+        raise MeasurementError(f"the DC sweep fell back to gmin, source or transient stepping {steppings} times")
+    resets, searches, sweeps = read_sweeps(folder, width, lows)
+    drift_ppm = abs(resets[0] / reset_calibration - 1) * 1e6
+    repeat_ppm = max(abs(reset / resets[0] - 1) for reset in resets[1:]) * 1e6
     print(f"same_draw_ppm = {drift_ppm:.1f}")
+    print(f"reset_repeat_ppm = {repeat_ppm:.1f}")
     if drift_ppm > SAME_DRAW_PPM:
-        raise MeasurementError(f"the sweep run drew another mismatch: outn in reset differs by {drift_ppm:.0f} ppm")
+        raise MeasurementError(f"the sweep deck drew another mismatch: outn in reset differs by {drift_ppm:.0f} ppm")
+    if repeat_ppm > SAME_DRAW_PPM:
+        raise MeasurementError(f"outn in reset moved by {repeat_ppm:.0f} ppm between the sweeps, so the swapped "
+                               "searches did not keep the draw")
 
-    # static linearity
-    figures = {}
-    for name in ("before", "after"):
-        codes, (outp, outn) = read_columns(folder / f"{name}.txt", 2)
-        if codes.size != 1024:
-            raise MeasurementError(f"{name}.txt: {codes.size} codes, expected 1024")
-        figures[name] = outp - outn
-    inl_before = np.max(np.abs(inl(figures["before"])))
-    inl_after = np.max(np.abs(inl(figures["after"])))
-    steps_after = dnl(figures["after"])
+    # check that the table reaches the outputs
+    shift, expected = table_shift(sweeps["before"], sweeps["after"], table[0])
+    print(f"table_shift_steps = {shift:.3f}")
+    print(f"table_shift_expected_steps = {expected:.0f}")
+    print(f"table_shift_tolerance_steps = {table_shift_tolerance(expected):.2f}")
+    check_table_shift(shift, expected)
+
+    # measure static linearity
+    inl_before = np.max(np.abs(inl(sweeps["before"])))
+    inl_after = np.max(np.abs(inl(sweeps["after"])))
+    steps_after = dnl(sweeps["after"])
     carries = [abs(steps_after[64 * m - 1]) for m in range(1, 16)]
     print(f"inl_before_lsb = {inl_before:.4f}")
     print(f"inl_after_lsb = {inl_after:.4f}")
     print(f"dnl_after_lsb = {np.max(np.abs(steps_after)):.4f}")
     print(f"worst_carry_lsb = {max(carries):.4f}")
     print(f"mean_unit_error_lsb = {np.mean(list(errors.values())) / 4:.4f}")
-    print(f"table_distance_codes = {max(abs(k - 63.5) for k in table.values()):.1f}")
+    print(f"table_distance_codes = {max(abs(k - 63.5) for k in table):.1f}")
 
-    # trim codes against the DC searches
+    # compare the trim codes with the DC crossings
     worst = 0.0
     for slot in range(UNITS):
-        centres = []
+        pair = []
         for orientation in (0, 1):
-            codes, (difference,) = read_columns(folder / f"trim_{slot}_{orientation}.txt", 1)
+            codes, difference = searches[orientation][slot]
             try:
-                centres.append(crossing(codes, difference))
+                pair.append(crossing(codes, difference))
             except MeasurementError as error:
-                raise MeasurementError(f"unit {SEQ[slot]}, orientation {orientation}: {error}") from None
-        averaged = (126 - errors[slot]) / 2
-        worst = max(worst, abs(averaged - np.mean(centres)))
-        print(f"trim slot {slot} unit {SEQ[slot]}: SAR {averaged:.1f}, DC crossings {centres[0]:.2f} and {centres[1]:.2f}")
+                raise MeasurementError(f"unit {SEQ[slot]}, orientation {orientation}, codes {codes[0]:.0f} to "
+                                       f"{codes[-1]:.0f}: {error}") from None
+        distance = trim_distance(errors[slot], pair)
+        worst = max(worst, abs(distance))
+        print(f"slot {slot} unit {SEQ[slot]}: balance {(127 - errors[slot]) / 2:.1f}, "
+              f"DC crossings {pair[0]:.2f} and {pair[1]:.2f}, distance {distance:+.2f}")
     print(f"trim_error_codes = {worst:.3f}")
+
+    # report the simulation cost
+    print(f"calibration_timepoints = {calibration['timepoints']:.0f}")
+    print(f"calibration_iterations = {calibration['iterations']:.0f}")
+    print(f"calibration_cpu_s = {calibration_cpu:.1f}")
+    print(f"sweep_points = {30 * (width + BRIDGE) + 2051}")
+    print(f"sweep_iterations = {iterations}")
+    print(f"sweep_cpu_s = {sweep_cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,10 @@ outputs. The 15 unary MSB units are small (2% current sigma) and are trimmed at 
 reference by a 7-bit, quarter-LSB calibration DAC. The six binary LSBs are split from the reference
 itself, so the MSB steps and the LSB segment share one scale.
 
-This first cut is hand-written SPICE on sky130_fd_pr and synthesisable SystemVerilog on sky130_fd_sc_hd.
-Nothing is drawn yet, so every figure below comes from the schematic.
+The converter is hand-written SPICE on sky130_fd_pr and synthesisable SystemVerilog on sky130_fd_sc_hd.
+Nothing is drawn yet, so every figure below comes from the schematic. The current cells, the bias loop
+and the comparator form one assembly (circuits/ebecal_cells.spice), which the core instantiates first,
+so a deck of those cells alone draws the same mismatch as a deck of the whole core.
 
 ## Block diagram
 
@@ -61,28 +63,36 @@ the splitter returns the other eight ninths to the supply.
 
 ## Results
 
-Every figure comes from the schematic (no layout exists yet), from the testbench named beside it, run by
-`signoff run signoff/ebecal.toml`. Rows that are not met, and parts not built yet, are listed in
-signoff/pending.
+Every figure comes from the schematic (no layout exists yet), from `signoff sim signoff/ebecal.toml BENCH
+--corner C` on the committed circuits, nominal devices unless a sample is named. Rows that are not met,
+and parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
-| function_typical, function: worst sampled sine error | ≤ 1 LSB | not known yet | not known yet | not known yet | converter |
-| cal_cycles | ≤ 256 | 228 (linearity calibration, sample 2) | not known yet | not known yet | converter, linearity |
-| power (ngspice supply plus OpenSTA logic) | ≤ 25 mW | not known yet | | | converter |
+| function_typical, function: worst sampled sine error | ≤ 1 LSB | 0.193 | 0.172 | 0.104 | converter |
+| cal_cycles | ≤ 256 | 228.8 | 228.8 | 228.8 | converter |
+| power (ngspice supplies plus OpenSTA logic) | ≤ 25 mW | 14.43 (12.91 + 1.52) | | | converter |
 | inl_after, dnl_after, trim_codes | ≤ 1.0, 0.5 LSB; ≤ 1 code | not known yet | not known yet | not known yet | linearity |
-| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.42 ns | 1.68 ns | 1.26 ns | settle |
-| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.71 | 2.54 | 2.83 | settle |
-| phase_margin of the bias loop | ≥ 50° | 81.8° | 85.6° | 79.0° | opamp |
+| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.40 ns | | | settle |
+| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.85 | | | settle |
+| phase_margin of the bias loop | ≥ 50° | 81.4° | 85.0° | 78.8° | opamp |
 | startup: vgate within 1% after the ramp | ≤ 5 µs | 1.09 µs | 1.47 µs | 0.82 µs | startup |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
 
-The settle and glitch figures come from runs of benches/settle.sp made while the driver was sized, and
-the others from `signoff sim signoff/ebecal.toml BENCH --corner C` on the committed circuits. The
-whole-converter run at tt did not finish within 100 minutes (about 95 CPU minutes), so the
-converter rows and the linearity rows are still open; signoff/pending says why. The cal_cycles figure
-above comes from the calibration transient of one linearity run at tt (mismatch sample 2), which also
-reported unit errors within ±7 LSB/4 and table entries from 60 to 77.
+The converter runs also print the full scale (3.960, 3.958 and 3.991 mA at tt, ss_cold and ff_hot) and the
+table. On nominal devices every unit reads 2 LSB/4 above the reference at tt and ss_cold (table 79 down to
+49) and 0 at ff_hot (table 64 throughout). The settle figures at ss_cold and ff_hot were not rerun after the
+clock repair; the CI run gives them.
+
+Two short testbenches have no row. benches/clock.sp stops clk_dac high in normal operation and then raises
+cal_mode, after which one driver must follow its input (slave_follows = 1 at all three corners).
+benches/comparator.sp makes decisions one code and half a code apart in both orientations (3.03, 3.34 and
+2.68 mV a code at tt, ss_cold and ff_hot, decision 0.48, 0.63 and 0.39 ns after the falling clock edge).
+
+The linearity testbench calibrates on transistors with clk_dac stopped (benches/calibration.sp) and then
+sweeps the current cells of the same draw at DC (benches/sweeps.sp). At tt sample 1 the calibration took
+229 cycles, with unit errors from −2 to +7 LSB/4 and table entries from 52 to 77, but the DC sweeps fell
+back to gmin stepping 71 times and the testbench stops on that, so no linearity figure exists yet.
 
 ## Using it
 
@@ -91,32 +101,45 @@ d_cosim, Icarus Verilog, Yosys with read_slang, OpenSTA and the sky130A kit in `
 whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the
 pending list.
 
-Two commands do all the set-up on a new machine:
-
 | Command | What it does |
 |---|---|
 | `make converter` | installs the Python packages, builds the logic, runs the whole converter at typical, prints its figures and plots the output to doc/converter_tt.png |
 | `make test` | installs the Python packages, builds the logic and runs the tests of the measurement code (pytest) |
+| `make converter-clocked` | runs the converter with clk_dac running through reset and calibration, at tt on two mismatch samples, and prints the sine error, cal_cycles and the trim codes |
+| `make signoff` | runs every check |
 
-`make signoff` runs every check, and `.ci/run` does what CI does: it builds everything, runs `make test`,
-then `signoff run` on every configuration in signoff/.
+`.ci/run` does what CI does: it builds everything, runs `make test`, then `signoff run` on every
+configuration in signoff/.
 
 The gm/ID, current-density, ft, gds, Vdsat, mismatch and inverter-delay tables in tables/ are generated by
 `make tables` (tools/gmid_tables.py), and benches/converter_code.inc by `make code` (measure/stimulus.py).
 
+Every co-simulated deck links the logic's image into its run folder before its first analysis, because
+ngspice lowercases the d_cosim model line and a path with a capital letter would not be found. The
+testbenches fail when ngspice reports that the image could not be opened.
+
 ## Simulation cost
 
-CPU times of one run of each testbench at tt on this machine, with seven other simulations running:
+ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
+([spice] options in signoff/ebecal.toml). CPU times were taken with six to nine simulations sharing the
+8 cores, so they are slower than on an idle machine.
 
-| Testbench | CPU time | Note |
-|---|---|---|
-| converter | more than 95 min | stopped by its 100-minute limit before the end of the sine |
-| linearity | about 34 min of calibration transient, then more than 19 min of DC sweeps | one mismatch sample at tt; the first 1024-code sweep had not finished |
-| settle | about 8 min | about 100 s of it loads the kit's models |
-| startup | about 16 s | |
-| opamp | about 6 s | |
-| reset | under 1 s | Icarus |
+| Testbench | Newton iterations | Timepoints | CPU time | Note |
+|---|---|---|---|---|
+| converter, tt | 165,784 | 39,516 | 19 min | 233,671 iterations and 60,848 timepoints at the XSPICE default tolerance |
+| converter, ss_cold | 177,866 | 41,084 | 20 min | |
+| converter, ff_hot | 159,069 | 38,268 | 19 min | |
+| linearity calibration, tt sample 1 | 96,756 | 22,711 | 9.6 min | 130,665 iterations and 33,633 timepoints at the default tolerance, same table |
+| linearity DC sweeps, tt sample 1 | | | more than 45 min | stopped on gmin stepping |
+| settle, tt | 30,028 | 8,446 | 4 min | |
+| clock, tt | 12,740 | 4,141 | 6 s | |
+| comparator, tt | 27,949 | 10,201 | 9 s | |
+| startup, tt | 3,305 | 1,515 | 2 s | |
+| opamp, tt | 954 | | under 1 s | AC only |
 
-The CI wall time has not been measured yet: no clean-clone run of .ci/run has finished. Because the
-converter and linearity runs cannot finish yet, their testbenches are limited to 40 and 30 minutes in
-signoff/ebecal.toml, which keeps CI at roughly an hour on 8 cores instead of the 30 minutes aimed at.
+The truncation tolerance of 3 was kept after the calibration of tt sample 1 gave the same unit errors and
+table as at 1, so INL after calibration cannot move either. At 7 the converter run at tt stored a table
+14 codes away at its ends, so 7 was not taken.
+
+The linearity testbench is limited to 20 minutes in signoff/ebecal.toml while its sweeps do not converge,
+so that CI stays within an hour on 8 cores.
