@@ -82,8 +82,7 @@ cases 8 to 11, and a review of the first cut with ngspice's own cost counts adde
        calibration on two fixed mismatch samples at tt, outside CI because of its cost. The linearity
        testbench calibrates mismatched samples with clk_dac stopped and checks their trim codes against
        DC searches of the same draw.
-     - `make converter-clocked`, whose run had not finished yet; open in signoff/pending
-       (converter_mismatch)
+     - `make converter-clocked` (samples 1 and 2 at tt: sine errors 0.259 and 0.252 LSB)
    * - 10
      - Making the splitter legs the reference's cascode forces every unit's cascode to the legs' total
        size, about 256 times the source's area, set by the legs' matching.

@@ -121,9 +121,45 @@ Truncation tolerance under XSPICE
    iterations and gives the same table and sampled error. At 7 it stored a table 14 codes away at its
    ends, so the comparator's decisions depend on the accuracy of the bus settling, and 3 was kept.
 
-DC sweeps of the current cells
-   Sweeping the current cells alone, with the switch gates held at their drivers' DC levels, still fell
-   back to gmin stepping 71 times at tt sample 1, where a unit and the splitter legs switch together.
-   Each 64-code segment is swept in the opposite direction to the last, so that one unit switches
-   between segments, and the bias loop, buses and comparator latches get nodesets. This is not solved
-   yet, and the linearity rows have no figure.
+DC sweeps in HSPICE compatibility
+   With ngbehavior=hsa ngspice solved every DC point from its own start, and even one switch pair
+   needed gmin stepping at each flip. The mode also changed the order in which mismatch is drawn (one
+   sample read 3.978 mA in reset with it and 3.918 mA without). Both linearity decks run with signoff's
+   start-up file less that line, so they draw the same mismatch.
+
+Behavioural sources in a chain
+   With the switch gates computed through a chain of behavioural sources, Newton declared convergence
+   while only the step number had moved, and points repeated the previous code. Every source is now a
+   function of the step alone.
+
+Comparator crossbar latch at DC
+   From the simulator's own start Newton failed on the crossbar's NOR latch, and a swap inside a sweep
+   fell back to gmin stepping. The latch gets nodesets for each orientation, and each orientation is
+   swept in its own analysis after a reset, which keeps the mismatch.
+
+Unit and splitter legs switching together
+   At a major carry a unit and all six legs switch at once, where Newton failed on tt sample 1. Each
+   64-code segment is swept in the opposite direction to the last, so one unit switches between them.
+   tt sample 1 still falls back to gmin stepping 71 times, from its reset state on, and the cause is
+   not found. Clock held high or low, gmin of 1e-10 or 1e-9, the sparse solver, more iterations and
+   nodesets on 19 nodes did not remove it.
+
+Exhaustive trim searches
+   All 128 codes in both orientations cost about 106,000 Newton iterations on nominal devices and fell
+   back 44 times near both ends of the range. Each search covers 13 codes around the centred balance.
+
+A greater-than sign in a let
+   let x = a > b in ngspice's control language redirects the output to a file named b. The decks use gt.
+
+Clock edge on the reset release
+   With a clk_cal edge exactly on the release, numerical noise decided which edge caught it, and the
+   cycle count came out 228 in one run and 229 in another. clk_cal edges sit a quarter period away.
+
+Step limit of 1 ns in the converter run
+   With TMAX at 1 ns the converter run stopped at the first clk_cal edge with "Timestep too small"
+   (a step of 1.25e-21 s), because ngspice's smallest step is 1e-11 of TMAX, close to the spacing of
+   doubles at 6 us. TMAX is 10 ns, and the clock and code breakpoints keep the edges.
+
+Analysis time is not CPU time
+   ngspice's "Total analysis time" is wall-clock time, which the machine's load stretches. The
+   converter deck reads its own process's CPU time with ps, and the counts are taken from rusage.

@@ -21,7 +21,6 @@ UNITS = 15
 SEQ = [7, 8, 6, 9, 5, 10, 4, 11, 3, 12, 2, 13, 1, 14, 0]
 SAME_DRAW_PPM = 300
 WINDOW = 6
-BRIDGE = 6
 
 # d_cosim only warns on these, and the logic's outputs then stay undriven
 COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator input counts")
@@ -29,7 +28,7 @@ FALLBACKS = r"(?mi)^.*(starting (dynamic |true )?gmin stepping|starting source s
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasurementError(f"not set: {', '.join(missing)}; run this under signoff")
@@ -169,13 +168,10 @@ def read_table(path, rows):
 
 
 def searches_of(trim, difference, width, lows):
-    """Codes and prea - preb of each slot's search window, in rising code order.
-
-    A search holds BRIDGE more points than its window: the codes that carry it from 63 to 64 one bit a
-    step, or repeats of its last code."""
+    """Codes and prea - preb of each slot's search window, in rising code order."""
     searches = []
     for slot in range(UNITS):
-        rows = slice(1 + slot * (width + BRIDGE), 1 + (slot + 1) * (width + BRIDGE))
+        rows = slice(1 + slot * width, 1 + (slot + 1) * width)
         codes, first = np.unique(np.round(trim[rows]), return_index=True)
         inside = (codes >= lows[slot]) & (codes < lows[slot] + width)
         if not np.array_equal(codes[inside], np.arange(lows[slot], lows[slot] + width)):
@@ -190,7 +186,7 @@ def read_sweeps(folder, width, lows):
     direct.txt holds the reset state, the direct searches, the reset state again and the two code sweeps;
     swapped.txt the reset state with swap set, then the swapped searches. The three reset points are
     returned in that order."""
-    searches_end = UNITS * (width + BRIDGE)
+    searches_end = UNITS * width
     code, trim, outp, outn, prea, preb = read_table(folder / "direct.txt", searches_end + 2050)
     searches = [searches_of(trim, prea - preb, width, lows)]
     sweeps = {}
@@ -280,7 +276,7 @@ def main():
     print(f"calibration_timepoints = {calibration['timepoints']:.0f}")
     print(f"calibration_iterations = {calibration['iterations']:.0f}")
     print(f"calibration_cpu_s = {calibration_cpu:.1f}")
-    print(f"sweep_points = {30 * (width + BRIDGE) + 2051}")
+    print(f"sweep_points = {30 * width + 2051}")
     print(f"sweep_iterations = {iterations}")
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
 

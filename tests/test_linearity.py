@@ -257,12 +257,10 @@ def test_a_short_sweep_table_fails(tmp_path):
 
 
 def search_rows(width, rising, start, low=60):
-    """Rows of the 15 searches as the deck orders them, with prea - preb crossing at code low + 1.25.
-
-    Every search ends on its last code for the bridge points, and every other one runs downwards."""
+    """Rows of the 15 searches as the deck orders them, with prea - preb crossing at code low + 1.25."""
     rows = []
     for slot in range(15):
-        codes = list(range(low, low + width)) + [low + width - 1] * bench.BRIDGE
+        codes = list(range(low, low + width))
         for trim in (codes if slot % 2 else codes[::-1]):
             sign = 1 if rising else -1
             rows.append([start + len(rows), 0, trim, 0, 3.5e-3, 1.3 + sign * 1e-3 * (trim - low - 1.25), 1.3])

@@ -89,10 +89,39 @@ cal_mode, after which one driver must follow its input (slave_follows = 1 at all
 benches/comparator.sp makes decisions one code and half a code apart in both orientations (3.03, 3.34 and
 2.68 mV a code at tt, ss_cold and ff_hot, decision 0.48, 0.63 and 0.39 ns after the falling clock edge).
 
+`make converter-clocked` runs the same testbench with clk_dac running through reset and calibration, on
+mismatch samples 1 and 2 at tt (signoff draws mismatch only for two or more samples). Both runs calibrated
+in 228.8 cycles with unit errors from −9 to +12 LSB/4, and the sampled sine errors were 0.259 and 0.252 LSB.
+
+| Sample | Sine error | Full scale | Table K₀ to K₁₅ |
+|---|---|---|---|
+| 1 | 0.259 LSB | 3.867 mA | 76 79 73 73 78 76 72 70 62 60 58 50 57 66 64 52 |
+| 2 | 0.252 LSB | 3.888 mA | 85 79 80 73 70 67 68 68 72 73 65 66 63 62 54 43 |
+
+These runs used the XSPICE default truncation tolerance and a converter deck that predates its CPU-time
+line, so their post scripts stopped at the cost step after printing every other figure, and the target
+ended with an error. The committed target has not been run again.
+
 The linearity testbench calibrates on transistors with clk_dac stopped (benches/calibration.sp) and then
-sweeps the current cells of the same draw at DC (benches/sweeps.sp). At tt sample 1 the calibration took
-229 cycles, with unit errors from −2 to +7 LSB/4 and table entries from 52 to 77, but the DC sweeps fell
-back to gmin stepping 71 times and the testbench stops on that, so no linearity figure exists yet.
+sweeps the current cells of the same draw at DC (benches/sweeps.sp): the 1024 codes before and after the
+table, and a 13-code DC search around every unit's trim code in both orientations, whose crossings are
+interpolated. It fails unless the two sweeps differ at code 0 by the table's correction 2(K₀ − 64)·LSB/4,
+within one step plus 10%. One run of `signoff sim signoff/ebecal.toml linearity --corner tt --samples 2`
+gave these figures.
+
+| Figure | tt sample 1 | tt sample 2 | Limit |
+|---|---|---|---|
+| inl_before_lsb | failed | 3.921 | printed |
+| inl_after_lsb | failed | 0.444 | ≤ 1.0 |
+| dnl_after_lsb (worst major carry) | failed | 0.287 (0.287) | ≤ 0.5 |
+| trim_error_codes | failed | 0.439 | ≤ 1.0 |
+| mean unit error, largest table distance from 63.5 | | 0.733 LSB, 22.5 codes | |
+| cal_cycles | 228.8 | 228.8 | |
+
+The DC sweeps of tt sample 1 fell back to gmin stepping 71 times, starting at its reset state, and the
+testbench stopped on that. The cause is not found yet. Exhaustive 128-code searches were tried on nominal
+devices and cost about 106,000 Newton iterations with fallbacks near both ends of the range, so each
+search covers 13 codes around the centred balance (127 − d)/2.
 
 ## Using it
 
@@ -129,8 +158,10 @@ ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's
 | converter, tt | 165,784 | 39,516 | 19 min | 233,671 iterations and 60,848 timepoints at the XSPICE default tolerance |
 | converter, ss_cold | 177,866 | 41,084 | 20 min | |
 | converter, ff_hot | 159,069 | 38,268 | 19 min | |
+| converter-clocked, tt samples 1 and 2 | 1,195,701 and 1,220,005 | 297,869 and 300,280 | 133 and 136 min | default tolerance, clk_dac running from power-up |
 | linearity calibration, tt sample 1 | 96,756 | 22,711 | 9.6 min | 130,665 iterations and 33,633 timepoints at the default tolerance, same table |
-| linearity DC sweeps, tt sample 1 | | | more than 45 min | stopped on gmin stepping |
+| linearity calibration, tt sample 2 | 92,860 | 21,882 | 11 min | |
+| linearity DC sweeps, tt sample 2 | 57,817 | 2,441 points | 8.7 min | no fallback |
 | settle, tt | 30,028 | 8,446 | 4 min | |
 | clock, tt | 12,740 | 4,141 | 6 s | |
 | comparator, tt | 27,949 | 10,201 | 9 s | |
@@ -141,5 +172,7 @@ The truncation tolerance of 3 was kept after the calibration of tt sample 1 gave
 table as at 1, so INL after calibration cannot move either. At 7 the converter run at tt stored a table
 14 codes away at its ends, so 7 was not taken.
 
-The linearity testbench is limited to 20 minutes in signoff/ebecal.toml while its sweeps do not converge,
-so that CI stays within an hour on 8 cores.
+One linearity sample takes 20 to 26 minutes of wall time with two running at once, so the nine samples and
+the three converter runs do not fit in an hour on 8 cores. The linearity testbench is limited to 20 minutes
+in signoff/ebecal.toml, which keeps CI within the hour, and its rows stay open until it is cheaper. Its
+budget of 25,000 Newton iterations for the DC sweeps is missed by the code sweeps alone (about 15 a code).
