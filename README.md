@@ -73,18 +73,18 @@ and parts not built yet, are listed in signoff/pending.
 | cal_cycles | ≤ 256 | 228.8 | 228.8 | 228.8 | converter |
 | power (ngspice supplies plus OpenSTA logic) | ≤ 25 mW | 14.43 (12.91 + 1.52) | | | converter |
 | inl_after, dnl_after, trim_codes | ≤ 1.0, 0.5 LSB; ≤ 1 code | not known yet | not known yet | not known yet | linearity |
-| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.40 ns | | | settle |
-| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.85 | | | settle |
+| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.40 ns | 1.66 ns | 1.26 ns | settle |
+| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.85 | 2.80 to 2.85 over the corners | | settle |
 | phase_margin of the bias loop | ≥ 50° | 81.4° | 85.0° | 78.8° | opamp |
 | startup: vgate within 1% after the ramp | ≤ 5 µs | 1.09 µs | 1.47 µs | 0.82 µs | startup |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
 
 The converter runs also print the full scale (3.960, 3.958 and 3.991 mA at tt, ss_cold and ff_hot) and the
 table. On nominal devices every unit reads 2 LSB/4 above the reference at tt and ss_cold (table 79 down to
-49) and 0 at ff_hot (table 64 throughout). The settle figures at ss_cold and ff_hot were not rerun after the
-clock repair; the CI run gives them.
+49) and 0 at ff_hot (table 64 throughout). The settle figures at ss_cold and ff_hot and the glitch range come
+from the CI run described under Simulation cost, and its converter figures equal those in the table.
 
-Two short testbenches have no row. benches/clock.sp stops clk_dac high in normal operation and then raises
+Two short testbenches have no row, so CI does not run them. benches/clock.sp stops clk_dac high in normal operation and then raises
 cal_mode, after which one driver must follow its input (slave_follows = 1 at all three corners).
 benches/comparator.sp makes decisions one code and half a code apart in both orientations (3.03, 3.34 and
 2.68 mV a code at tt, ss_cold and ff_hot, decision 0.48, 0.63 and 0.39 ns after the falling clock edge).
@@ -148,6 +148,12 @@ ngspice lowercases the d_cosim model line and a path with a capital letter would
 testbenches fail when ngspice reports that the image could not be opened.
 
 ## Simulation cost
+
+The CI wall time on a clean clone with 8 cores was 40 minutes (2,419 s) for commit e0dd31a, with two to four
+other simulations running on the machine at its start. It ended SIGNOFF OPEN, with every converter row met
+at every corner and all nine linearity runs cut at their 20-minute limit. The commit after it changes only
+the linearity testbench's Python and tests (which that limit cuts in the same way), a comment in
+signoff/ebecal.toml, the reasons in signoff/pending and the documents.
 
 ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
 ([spice] options in signoff/ebecal.toml). CPU times were taken with six to nine simulations sharing the
