@@ -11,15 +11,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 from linearity import MeasurementError, fit_line, sampled_error  # noqa: E402
 import stimulus  # noqa: E402
-from waves import read_wrdata, run, run_folder  # noqa: E402
+from waves import check_cosim, log_figures, read_wrdata, run, run_folder  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/logic/ebecal_logic.v"
 WAVE_NAMES = ["outp", "outn", "clk", "done", "vdda", "vddd", "rst_n", "cmp", "vgate", "bus_u", "bus_r"]
 UNITS = 15
-
-# d_cosim only warns on these, and the logic's outputs then stay undriven
-COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 
 COST_LINES = {
     "converter_timepoints": r"Transient timepoints\s*=\s*(\d+)",
@@ -31,20 +28,12 @@ COST_LINES = {
 
 def check_log(text):
     """Fail on a co-simulation that did not load its logic."""
-    for message in COSIM_FAILURES:
-        if message.lower() in text.lower():
-            raise MeasurementError(f"the ngspice log says '{message}', so the logic was not co-simulated")
+    check_cosim(text)
 
 
 def simulation_cost(text):
     """Timepoints, Newton iterations, CPU seconds and analysis wall-clock seconds from the end of the ngspice log."""
-    cost = {}
-    for name, pattern in COST_LINES.items():
-        found = re.findall(pattern, text)
-        if not found:
-            raise MeasurementError(f"the ngspice log has no line for {name}; did the run end?")
-        cost[name] = float(found[-1])
-    return cost
+    return log_figures(text, COST_LINES)
 
 
 def calibration_report(text):

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 from linearity import (MeasurementError, check_table_shift, crossing, dnl, inl,  # noqa: E402
                        table_shift, table_shift_tolerance, trim_distance)
-from waves import run  # noqa: E402
+from waves import check_cosim, log_figures, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CALIBRATION = ROOT / "benches/calibration.sp"
@@ -22,8 +22,6 @@ SEQ = [7, 8, 6, 9, 5, 10, 4, 11, 3, 12, 2, 13, 1, 14, 0]
 SAME_DRAW_PPM = 300
 WINDOW = 6
 
-# d_cosim only warns on these, and the logic's outputs then stay undriven
-COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator input counts")
 FALLBACKS = r"(?mi)^.*(starting (dynamic |true )?gmin stepping|starting source stepping|transient op started)"
 
 
@@ -104,13 +102,6 @@ def value(text, name):
     return float(found[-1])
 
 
-def check_cosim(text):
-    """Fail on a co-simulation that did not load its logic."""
-    for message in COSIM_FAILURES:
-        if message.lower() in text.lower():
-            raise MeasurementError(f"the ngspice log says '{message}', so the logic was not co-simulated")
-
-
 def fallbacks(text):
     """Number of gmin, source and transient stepping starts in a log."""
     return len(re.findall(FALLBACKS, text))
@@ -121,13 +112,7 @@ def cost(text, transient):
     names = {"iterations": r"Total iterations\s*=\s*(\d+)", "analysis_s": r"Total analysis time \(seconds\)\s*=\s*(\S+)"}
     if transient:
         names["timepoints"] = r"Transient timepoints\s*=\s*(\d+)"
-    figures = {}
-    for name, pattern in names.items():
-        found = re.findall(pattern, text)
-        if not found:
-            raise MeasurementError(f"the ngspice log has no rusage line for {name}; did the run end?")
-        figures[name] = float(found[-1])
-    return figures
+    return log_figures(text, names)
 
 
 def sweep_iterations(text):

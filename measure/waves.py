@@ -1,12 +1,16 @@
 """Reading ngspice wrdata files."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from linearity import MeasurementError
+
+# d_cosim only warns on these, and the logic's outputs then stay undriven
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator input counts")
 
 
 def run_folder():
@@ -34,6 +38,24 @@ def read_wrdata(path, names):
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
     return {"time": time} | {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def check_cosim(text):
+    """Fail on a co-simulation that did not load its logic."""
+    for message in COSIM_FAILURES:
+        if message.lower() in text.lower():
+            raise MeasurementError(f"the ngspice log says '{message}', so the logic was not co-simulated")
+
+
+def log_figures(text, patterns):
+    """The last value that each named pattern finds in an ngspice log; a missing one fails."""
+    figures = {}
+    for name, pattern in patterns.items():
+        found = re.findall(pattern, text)
+        if not found:
+            raise MeasurementError(f"the ngspice log has no line for {name}; did the run end?")
+        figures[name] = float(found[-1])
+    return figures
 
 
 def run(main):
