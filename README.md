@@ -149,11 +149,11 @@ testbenches fail when ngspice reports that the image could not be opened.
 
 ## Simulation cost
 
-The CI wall time on a clean clone with 8 cores was 40 minutes (2,419 s) for commit e0dd31a, with two to four
-other simulations running on the machine at its start. It ended SIGNOFF OPEN, with every converter row met
-at every corner and all nine linearity runs cut at their 20-minute limit. The commit after it changes only
-the linearity testbench's Python and tests (which that limit cuts in the same way), a comment in
-signoff/ebecal.toml, the reasons in signoff/pending and the documents.
+The CI wall time on a clean clone with 8 cores was 40 minutes (2,417 s) for commit ee69ad5, on an otherwise
+idle machine. It ended SIGNOFF OPEN, with every converter row met at every corner. Every linearity run gave
+no figure: tt sample 3 stopped because outn in reset moved by 510 ppm between its direct and swapped sweeps,
+and the other eight were cut at their 20-minute limit, during the calibration or the DC sweeps. Later
+commits change only documents and the reasons in signoff/pending.
 
 ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
 ([spice] options in signoff/ebecal.toml). CPU times were taken with six to nine simulations sharing the
