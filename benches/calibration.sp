@@ -45,11 +45,37 @@ Rclk_cal clk_cal_src clk_cal 50
 
 .control
 shell ln -sf $ROOT/build/logic/ebecal_cosim.vvp ebecal_cosim.vvp
-save i(vmn) v(rst_n) v(cal_done) v(cal_error)
+save i(vmn) v(rst_n) v(cal_done) v(cal_error) v(iref) v(outn)
+save v(xcore.xcells.vgate) v(xcore.xcells.vcas) v(xcore.xcells.vsplit) v(xcore.xcells.sense) v(xcore.xcells.vbn)
+save v(xcore.xcells.xopamp.out1) v(xcore.xcells.xopamp.tail) v(xcore.xcells.xopamp.mir)
+save v(xcore.xcells.xbias.pbias) v(xcore.xcells.xbias.cas_src) v(xcore.xcells.xbias.split_src)
+save v(xcore.xcells.xbias.src) v(xcore.xcells.nref) v(xcore.xcells.bus_u) v(xcore.xcells.bus_r)
+save v(xcore.xcells.xcmp.prea) v(xcore.xcells.xcmp.preb)
 tran 10n $&t_stop 0 25n
 
 * outn current in reset, the fingerprint of this mismatch draw
 meas tran reset_outn find i(vmn) at=$&t_print
+
+* levels in reset, the start point of the DC sweeps of the same draw
+meas tran ns_vgate find v(xcore.xcells.vgate) at=$&t_print
+meas tran ns_vcas find v(xcore.xcells.vcas) at=$&t_print
+meas tran ns_vsplit find v(xcore.xcells.vsplit) at=$&t_print
+meas tran ns_sense find v(xcore.xcells.sense) at=$&t_print
+meas tran ns_vbn find v(xcore.xcells.vbn) at=$&t_print
+meas tran ns_out1 find v(xcore.xcells.xopamp.out1) at=$&t_print
+meas tran ns_tail find v(xcore.xcells.xopamp.tail) at=$&t_print
+meas tran ns_mir find v(xcore.xcells.xopamp.mir) at=$&t_print
+meas tran ns_pbias find v(xcore.xcells.xbias.pbias) at=$&t_print
+meas tran ns_cas_src find v(xcore.xcells.xbias.cas_src) at=$&t_print
+meas tran ns_split_src find v(xcore.xcells.xbias.split_src) at=$&t_print
+meas tran ns_src find v(xcore.xcells.xbias.src) at=$&t_print
+meas tran ns_nref find v(xcore.xcells.nref) at=$&t_print
+meas tran ns_iref find v(iref) at=$&t_print
+meas tran ns_outn find v(outn) at=$&t_print
+meas tran ns_bus_u find v(xcore.xcells.bus_u) at=$&t_print
+meas tran ns_bus_r find v(xcore.xcells.bus_r) at=$&t_print
+meas tran ns_prea find v(xcore.xcells.xcmp.prea) at=$&t_print
+meas tran ns_preb find v(xcore.xcells.xcmp.preb) at=$&t_print
 
 * release, completion and error flag
 let half = vecmax(v(rst_n)) / 2

@@ -140,26 +140,58 @@ Comparator crossbar latch at DC
 Unit and splitter legs switching together
    At a major carry a unit and all six legs switch at once, where Newton failed on tt sample 1. Each
    64-code segment is swept in the opposite direction to the last, so one unit switches between them.
-   tt sample 1 still falls back to gmin stepping 71 times, from its reset state on, and the cause is
-   not found. Clock held high or low, gmin of 1e-10 or 1e-9, the sparse solver, more iterations and
-   nodesets on 19 nodes did not remove it.
+   tt sample 1 still fell back to gmin stepping 71 times, from its reset state on. Clock held high or
+   low, gmin of 1e-10 or 1e-9, the sparse solver, more iterations and nodesets on 19 nodes did not
+   remove it; see "Bias loop without nodesets" for the cause.
 
-Exhaustive trim searches
-   All 128 codes in both orientations cost about 106,000 Newton iterations on nominal devices and fell
-   back 44 times near both ends of the range. Each search covers 13 codes around the centred balance.
+Bias loop without nodesets
+   With the bias loop's inner nodes left to Newton, the reset point of tt sample 1 did not converge in
+   1,000 iterations from its nodesets, and converged only through gmin stepping. Wherever a point moves
+   several cells at once (a carry in the calibration DAC code, the next unit's search), Newton from the
+   previous point runs out of iterations and ngspice solves the point again from the nodesets, so the
+   same failure came back about 70 times a sweep. With the bias loop replaced by sources at its levels
+   (a test deck only) the reset point converged in 16 iterations; without the comparator it still
+   failed. Nodesets at tt levels on the loop's inner nodes (the cascode and splitter bias chains, the
+   replica source, the op-amp's tail and mirror, nref and iref) removed every fallback on tt samples 1
+   and 2, but at ss_cold the op-amp's first stage sits 0.2 V lower and the reset point fell back to
+   gmin stepping, source stepping and a transient operating point. The calibration run now reads 19
+   levels in reset, and the sweeps of the same draw start from them.
 
-A greater-than sign in a let
-   let x = a > b in ngspice's control language redirects the output to a file named b. The decks use gt.
+Latch tail with no DC path
+   A code step that moves one splitter leg took 18 Newton iterations in the DC sweep, against 8 with
+   the comparator taken out. With the clock held high the latch's tail device is off, so its tail node
+   is held only by picoamperes of leakage. The sweep deck ties it to ground through 1 Mohm, which
+   brought the step to 10 iterations and the straight sweeps of tt sample 2 from 57,817 iterations to
+   35,537. The preamplifier outputs moved by under 1 uV and the output currents by under 1 nA.
 
-Clock edge on the reset release
-   With a clk_cal edge exactly on the release, numerical noise decided which edge caught it, and the
-   cycle count came out 228 in one run and 229 in another. clk_cal edges sit a quarter period away.
+Nested lookups in behavioural sources
+   The stored table and the search windows were read as sums of 16 comparisons and the snake order was
+   written with floors, and ngspice expands every function into every gate source that uses it. The
+   sweeps of tt sample 2 spent three quarters of their 8.7 CPU minutes evaluating sources. As pwl
+   lookups the swapped sweep took 16 s instead of 58 s, and 509 steps of the code sweep 9.7 s instead
+   of 27 s, with identical results.
 
-Step limit of 1 ns in the converter run
-   With TMAX at 1 ns the converter run stopped at the first clk_cal edge with "Timestep too small"
-   (a step of 1.25e-21 s), because ngspice's smallest step is 1e-11 of TMAX, close to the spacing of
-   doubles at 6 us. TMAX is 10 ns, and the clock and code breakpoints keep the edges.
+Newton stopping short in the bias loop
+   At the default reltol of 1e-3 the reset point of tt sample 1 read 749 ppm less outn in the swapped
+   orientation than in the direct one, and the testbench stopped on its same-draw check. The sense node,
+   which the op-amp holds to iref, differed by 0.5 mV between the two: Newton had stopped while the
+   high-gain loop was still moving within the tolerance. At 1e-4 the two agree within 5 ppm for 5% more iterations, and the
+   code sweeps move by under 0.014 LSB.
 
-Analysis time is not CPU time
-   ngspice's "Total analysis time" is wall-clock time, which the machine's load stretches. The
-   converter deck reads its own process's CPU time with ps, and the counts are taken from rusage.
+Straight steps in the DC sweeps
+   At ss_cold sample 1 every code where splitter leg 0 turns off cost 145 Newton iterations: from the
+   previous point Newton ran out of its 100 iterations, and ngspice solved the point again from the
+   nodesets. Run alone, the direct sweep took 232,425 iterations; under signoff the runs of all three
+   ss_cold samples were cut at their 20-minute limit. The sweep now
+   steps twice a point, with every switch that is on at either neighbouring point on at the step
+   between, so no cell is cut off between two points. Each half step takes 6 to 8 iterations: the
+   sweeps of ss_cold sample 1 take 42,237 and those of tt sample 1 41,161, against 35,275 in straight
+   steps at tt. A chain of decoded sources in place of the gate functions made the steps dearer and
+   uneven (11 to 136 iterations), so it was not kept.
+
+Restart from the reset nodesets in normal mode
+   With make-before-break steps, ss_cold sample 2 still fell back once, in the sweep with the table at
+   the step from level 10 to 9, where a unit and all seven calibration DAC cells switch. Newton ran out
+   of its 100 iterations there, and ngspice's second try starts from the nodesets, which hold the reset
+   state, far from normal operation. With 200 iterations the point converges from its neighbour and
+   the sweeps of that sample take 47,950 iterations without a fallback; with 400 they took 59,950.

@@ -21,6 +21,9 @@ UNITS = 15
 SEQ = [7, 8, 6, 9, 5, 10, 4, 11, 3, 12, 2, 13, 1, 14, 0]
 SAME_DRAW_PPM = 300
 WINDOW = 6
+# levels in reset that the calibration run reads and the DC sweeps start from (nodeset parameters)
+START = ("vgate", "vcas", "vsplit", "sense", "vbn", "out1", "tail", "mir", "pbias", "cas_src", "split_src", "src",
+         "nref", "iref", "outn", "bus_u", "bus_r", "prea", "preb")
 
 FALLBACKS = r"(?mi)^.*(starting (dynamic |true )?gmin stepping|starting source stepping|transient op started)"
 
@@ -142,14 +145,20 @@ def windows(errors):
     return width, [min(max(int(round((127 - errors[slot]) / 2)) - WINDOW, 0), 128 - width) for slot in range(UNITS)]
 
 
-def read_table(path, rows):
+def read_table(path, points):
+    """The six columns at a sweep's points, which are its even steps.
+
+    Each odd step is the make-before-break point between two points, and is dropped."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{path}: not readable as a table of numbers ({error})") from None
+    rows = 2 * points - 1
     if table.shape != (rows, 7) or not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: shape {table.shape}, expected ({rows}, 7) finite values")
-    return table.T[1:]
+    if not np.array_equal(table[:, 0], np.arange(rows)):
+        raise MeasurementError(f"{path}: the step column does not count from 0 to {rows - 1}")
+    return table[::2].T[1:]
 
 
 def searches_of(trim, difference, width, lows):
@@ -169,8 +178,8 @@ def read_sweeps(folder, width, lows):
     """outn in reset, trim searches by orientation and code sweeps from the two DC sweeps' tables.
 
     direct.txt holds the reset state, the direct searches, the reset state again and the two code sweeps;
-    swapped.txt the reset state with swap set, then the swapped searches. The three reset points are
-    returned in that order."""
+    swapped.txt the reset state with swap set, then the swapped searches, each point with the
+    make-before-break step after it. The three reset points are returned in that order."""
     searches_end = UNITS * width
     code, trim, outp, outn, prea, preb = read_table(folder / "direct.txt", searches_end + 2050)
     searches = [searches_of(trim, prea - preb, width, lows)]
@@ -202,8 +211,10 @@ def main():
 
     # sweep the current cells of the same draw at DC
     width, lows = windows(errors)
+    start = {name: value(text, f"ns_{name}") for name in START}
     params = [".param " + " ".join(f"k{m}={entry}" for m, entry in enumerate(table)), f".param width={width}",
-              ".param " + " ".join(f"low{slot}={low}" for slot, low in enumerate(lows))]
+              ".param " + " ".join(f"low{slot}={low}" for slot, low in enumerate(lows)),
+              ".param " + " ".join(f"ns_{name}={level:.6g}" for name, level in start.items())]
     text, sweep_cpu = ngspice(compose(SWEEPS, folder, includes, params), init)
     iterations = sweep_iterations(text)
     steppings = fallbacks(text)
@@ -262,6 +273,7 @@ def main():
     print(f"calibration_iterations = {calibration['iterations']:.0f}")
     print(f"calibration_cpu_s = {calibration_cpu:.1f}")
     print(f"sweep_points = {30 * width + 2051}")
+    print(f"sweep_steps = {2 * (30 * width + 2051) - 2}")
     print(f"sweep_iterations = {iterations}")
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
 

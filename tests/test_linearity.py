@@ -267,13 +267,23 @@ def search_rows(width, rising, start, low=60):
     return rows
 
 
+def with_half_steps(points):
+    """Rows as the deck writes them: each point at an even step, a make-before-break step between two."""
+    rows = []
+    for index, point in enumerate(points):
+        rows.append([2 * index] + point[1:])
+        if index < len(points) - 1:
+            rows.append([2 * index + 1, 999, 999, 1.0, 1.0, 0.5, 1.7])
+    return rows
+
+
 def sweep_tables(folder, width, codes_before=None):
     direct = [[0, 0, 64, 0, 4.0e-3, 1.36, 1.35]] + search_rows(width, True, 1)
     direct.append([len(direct), 0, 64, 0, 4.1e-3, 1.36, 1.35])
     for code in (codes_before or list(range(1024))) + list(range(1023, -1, -1)):
         direct.append([len(direct), code, 64, code * 1e-6, 4e-3 - code * 1e-6, 1.8, 1.8])
-    np.savetxt(folder / "direct.txt", direct)
-    np.savetxt(folder / "swapped.txt", [[0, 0, 64, 0, 4.0e-3, 1.35, 1.36]] + search_rows(width, False, 1))
+    np.savetxt(folder / "direct.txt", with_half_steps(direct))
+    np.savetxt(folder / "swapped.txt", with_half_steps([[0, 0, 64, 0, 4.0e-3, 1.35, 1.36]] + search_rows(width, False, 1)))
 
 
 def test_sweep_tables_are_split_into_their_parts(tmp_path):
@@ -288,6 +298,18 @@ def test_sweep_tables_are_split_into_their_parts(tmp_path):
     assert crossing(*searches[1][14]) == pytest.approx(61.25)
     assert sweeps["after"][10] == pytest.approx(20e-6 - 4e-3)
     assert np.all(np.diff(sweeps["before"]) > 0)
+
+
+def test_a_table_without_its_half_steps_fails(tmp_path):
+    sweep_tables(tmp_path, 3)
+    table = np.loadtxt(tmp_path / "swapped.txt")
+    np.savetxt(tmp_path / "swapped.txt", table[::2])
+    with pytest.raises(MeasurementError):
+        bench.read_sweeps(tmp_path, 3, [60] * 15)
+    table[:, 0] = np.arange(len(table))[::-1]
+    np.savetxt(tmp_path / "swapped.txt", table)
+    with pytest.raises(MeasurementError):
+        bench.read_sweeps(tmp_path, 3, [60] * 15)
 
 
 def test_a_search_that_misses_its_window_fails(tmp_path):

@@ -105,23 +105,19 @@ ended with an error. The committed target has not been run again.
 The linearity testbench calibrates on transistors with clk_dac stopped (benches/calibration.sp) and then
 sweeps the current cells of the same draw at DC (benches/sweeps.sp): the 1024 codes before and after the
 table, and a 13-code DC search around every unit's trim code in both orientations, whose crossings are
-interpolated. It fails unless the two sweeps differ at code 0 by the table's correction 2(K₀ − 64)·LSB/4,
-within one step plus 10%. One run of `signoff sim signoff/ebecal.toml linearity --corner tt --samples 2`
-gave these figures.
+interpolated. The testbench fills in only the sample's table, search windows and the levels of 19 bias,
+bus and output nodes that the calibration run reads in reset, from which the sweeps start. It fails
+unless the two sweeps differ at code 0 by the table's correction 2(K₀ − 64)·LSB/4 within one step plus
+10%, and on any gmin, source or transient stepping in the sweeps.
 
-| Figure | tt sample 1 | tt sample 2 | Limit |
-|---|---|---|---|
-| inl_before_lsb | failed | 3.921 | printed |
-| inl_after_lsb | failed | 0.444 | ≤ 1.0 |
-| dnl_after_lsb (worst major carry) | failed | 0.287 (0.287) | ≤ 0.5 |
-| trim_error_codes | failed | 0.439 | ≤ 1.0 |
-| mean unit error, largest table distance from 63.5 | | 0.733 LSB, 22.5 codes | |
-| cal_cycles | 228.8 | 228.8 | |
+The sweep source steps twice a point: at the step between two points every switch that is on at either
+of them is on, so no current cell is cut off while Newton moves between points. The latch's tail node,
+which has no DC path while the comparator clock is held high, is tied to ground through 1 MΩ in the sweep
+deck (the latch's inputs are gates, so no measured figure moves by more than 1 µV or 1 nA), and reltol is
+1e-4, at which the reset points of the two orientations agree within 5 ppm. doc/failures.rst records why
+each of these was needed.
 
-The DC sweeps of tt sample 1 fell back to gmin stepping 71 times, starting at its reset state, and the
-testbench stopped on that. The cause is not found yet. Exhaustive 128-code searches were tried on nominal
-devices and cost about 106,000 Newton iterations with fallbacks near both ends of the range, so each
-search covers 13 codes around the centred balance (127 − d)/2.
+FIGURES_PLACEHOLDER
 
 ## Using it
 
