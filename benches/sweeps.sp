@@ -27,7 +27,7 @@ XCn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .param low8=0 low9=0 low10=0 low11=0 low12=0 low13=0 low14=0
 .param searches_end={15 * width}
 .csparam searches_end={15 * width}
-.csparam reset_again={2 * (15 * width + 1)}
+.csparam codes_first={2 * (15 * width + 2)}
 .csparam last={2 * (15 * width + 2049)}
 .csparam searches_last={2 * 15 * width}
 
@@ -186,8 +186,12 @@ Vclk_cmp clk_cmp 0 {vddd}
 .nodeset v(xcells.xopamp.tail)={ns_tail} v(xcells.xopamp.mir)={ns_mir} v(xcells.xbias.pbias)={ns_pbias}
 + v(xcells.xbias.cas_src)={ns_cas_src} v(xcells.xbias.split_src)={ns_split_src} v(xcells.xbias.src)={ns_src}
 + v(xcells.nref)={ns_nref} v(iref)={ns_iref}
-.nodeset v(outp)={vdd} v(outn)={ns_outn} v(xcells.bus_u)={ns_bus_u} v(xcells.bus_r)={ns_bus_r}
-+ v(xcells.xcmp.prea)={ns_prea} v(xcells.xcmp.preb)={ns_preb} v(xcells.xcmp.hold)=0 v(xcells.xcmp.hold_b)={vdd}
+* In normal operation (normal=1) the buses carry no current and sit at vdda, and the preamplifier
+* outputs a tail current's drop below it.
+.param normal=0
+.nodeset v(outp)={vdd} v(outn)={ns_outn} v(xcells.bus_u)={ns_bus_u + normal * (vdd - ns_bus_u)}
++ v(xcells.bus_r)={ns_bus_r + normal * (vdd - ns_bus_r)} v(xcells.xcmp.prea)={ns_prea + normal * (vdd - 0.41 - ns_prea)}
++ v(xcells.xcmp.preb)={ns_preb + normal * (vdd - 0.41 - ns_preb)} v(xcells.xcmp.hold)=0 v(xcells.xcmp.hold_b)={vdd}
 .nodeset v(xcells.xcmp.swapb)={(1 - orient) * vdd} v(xcells.xcmp.off_a)={orient * vdd} v(xcells.xcmp.off_a_n)={orient * vdd}
 + v(xcells.xcmp.off_b)={(1 - orient) * vdd} v(xcells.xcmp.off_b_n)={(1 - orient) * vdd}
 
@@ -212,18 +216,27 @@ Rtail xcells.xcmp.ltail vssa 1meg
 set wr_singlescale
 save v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
 
-* direct searches and the code sweeps, each point at an even step
-dc vstep 0 $&last 1
-wrdata direct.txt v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
+* Each part is its own analysis from its own start, because Newton often fails where the calibration
+* DAC leaves the buses for the outputs or returns, and solving such a point again from the nodesets of
+* the other mode fell back to gmin stepping (tt samples 2 and 3). A reset keeps the sample's mismatch
+* and starts the iteration count again.
 
-* outn in reset at the start, and again after the searches
+* direct searches from the reset state, each point at an even step
+dc vstep 0 $&searches_last 1
+wrdata direct.txt v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
 let reset_outn = i(vmn)[0]
-let reset_again_outn = i(vmn)[$&reset_again]
-print reset_outn reset_again_outn
+print reset_outn
+rusage totiter
+
+* code sweeps before and with the table, from code 0 in normal operation
+alterparam normal=1
+reset
+dc vstep $&codes_first $&last 1
+wrdata codes.txt v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
 rusage totiter
 
 * swapped searches, from the reset state with swap set
-* The reset keeps the sample's mismatch and starts the iteration count again.
+alterparam normal=0
 alterparam orient=1
 reset
 dc vstep 0 $&searches_last 1

@@ -195,3 +195,15 @@ Restart from the reset nodesets in normal mode
    of its 100 iterations there, and ngspice's second try starts from the nodesets, which hold the reset
    state, far from normal operation. With 200 iterations the point converges from its neighbour and
    the sweeps of that sample take 47,950 iterations without a fallback; with 400 they took 59,950.
+
+Mode changes inside one DC analysis
+   With the searches, the reset point and the code sweeps in one analysis, tt sample 2 fell back to a
+   transient operating point where the calibration DAC leaves the buses for the outputs (reset to code
+   0), and tt sample 3 where the last search returns to reset. Straight or make-before-break switching
+   of the route did not help, and 200 or 400 iterations a point did not either: the second try starts
+   from the reset nodesets, and from them Newton converged or not by a few millivolts of the starting
+   levels. The searches and the code sweeps are now separate analyses, each from its own operating
+   point, with the buses and preamplifier outputs of normal operation as nodesets for the code sweeps.
+   On the calibrations of the nine CI samples the code sweeps took 28,942 to 29,196 iterations and none
+   fell back; tt sample 3 still falls back to dynamic gmin stepping once in each orientation of its
+   searches, between the 14th and the 15th unit, and gives no figure.

@@ -119,11 +119,11 @@ def cost(text, transient):
 
 
 def sweep_iterations(text):
-    """Newton iterations of both DC sweeps: the count after the direct one and the count the reset restarts."""
+    """Newton iterations of the three DC analyses, each counted from its own start after a reset."""
     counts = [int(count) for count in re.findall(r"Total iterations\s*=\s*(\d+)", text)]
-    if len(counts) < 2:
-        raise MeasurementError("the sweep log lacks the iteration count of a sweep; did both sweeps run?")
-    return counts[0] + counts[-1]
+    if len(counts) < 3:
+        raise MeasurementError("the sweep log lacks the iteration count of an analysis; did all three run?")
+    return sum(counts)
 
 
 def calibration_report(text):
@@ -145,8 +145,8 @@ def windows(errors):
     return width, [min(max(int(round((127 - errors[slot]) / 2)) - WINDOW, 0), 128 - width) for slot in range(UNITS)]
 
 
-def read_table(path, points):
-    """The six columns at a sweep's points, which are its even steps.
+def read_table(path, points, first=0):
+    """The six columns at a sweep's points, which are its even steps, the first at step first.
 
     Each odd step is the make-before-break point between two points, and is dropped."""
     try:
@@ -156,8 +156,8 @@ def read_table(path, points):
     rows = 2 * points - 1
     if table.shape != (rows, 7) or not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: shape {table.shape}, expected ({rows}, 7) finite values")
-    if not np.array_equal(table[:, 0], np.arange(rows)):
-        raise MeasurementError(f"{path}: the step column does not count from 0 to {rows - 1}")
+    if not np.array_equal(table[:, 0], first + np.arange(rows)):
+        raise MeasurementError(f"{path}: the step column does not count from {first} to {first + rows - 1}")
     return table[::2].T[1:]
 
 
@@ -175,24 +175,25 @@ def searches_of(trim, difference, width, lows):
 
 
 def read_sweeps(folder, width, lows):
-    """outn in reset, trim searches by orientation and code sweeps from the two DC sweeps' tables.
+    """outn in reset, trim searches by orientation and code sweeps from the three DC analyses' tables.
 
-    direct.txt holds the reset state, the direct searches, the reset state again and the two code sweeps;
-    swapped.txt the reset state with swap set, then the swapped searches, each point with the
-    make-before-break step after it. The three reset points are returned in that order."""
+    direct.txt holds the reset state and the direct searches, codes.txt the two code sweeps, and
+    swapped.txt the reset state with swap set and the swapped searches, each point with the
+    make-before-break step after it. The two reset points are returned, direct first."""
     searches_end = UNITS * width
-    code, trim, outp, outn, prea, preb = read_table(folder / "direct.txt", searches_end + 2050)
+    _, trim, _, outn, prea, preb = read_table(folder / "direct.txt", searches_end + 1)
     searches = [searches_of(trim, prea - preb, width, lows)]
+    code, _, outp_codes, outn_codes, _, _ = read_table(folder / "codes.txt", 2048, 2 * (searches_end + 2))
     sweeps = {}
-    for name, start in (("before", searches_end + 2), ("after", searches_end + 1026)):
+    for name, start in (("before", 0), ("after", 1024)):
         rows = slice(start, start + 1024)
         order = np.argsort(code[rows])
         if not np.array_equal(np.round(code[rows][order]), np.arange(1024)):
-            raise MeasurementError(f"{folder / 'direct.txt'}: the {name} sweep does not hold every code once")
-        sweeps[name] = (outp - outn)[rows][order]
+            raise MeasurementError(f"{folder / 'codes.txt'}: the {name} sweep does not hold every code once")
+        sweeps[name] = (outp_codes - outn_codes)[rows][order]
     _, trim_swapped, _, outn_swapped, prea_swapped, preb_swapped = read_table(folder / "swapped.txt", searches_end + 1)
     searches.append(searches_of(trim_swapped, prea_swapped - preb_swapped, width, lows))
-    return [outn[0], outn[searches_end + 1], outn_swapped[0]], searches, sweeps
+    return [outn[0], outn_swapped[0]], searches, sweeps
 
 
 def main():
@@ -272,8 +273,8 @@ def main():
     print(f"calibration_timepoints = {calibration['timepoints']:.0f}")
     print(f"calibration_iterations = {calibration['iterations']:.0f}")
     print(f"calibration_cpu_s = {calibration_cpu:.1f}")
-    print(f"sweep_points = {30 * width + 2051}")
-    print(f"sweep_steps = {2 * (30 * width + 2051) - 2}")
+    print(f"sweep_points = {30 * width + 2050}")
+    print(f"sweep_steps = {2 * (30 * width + 2050) - 3}")
     print(f"sweep_iterations = {iterations}")
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
 

@@ -267,30 +267,29 @@ def search_rows(width, rising, start, low=60):
     return rows
 
 
-def with_half_steps(points):
+def with_half_steps(points, first=0):
     """Rows as the deck writes them: each point at an even step, a make-before-break step between two."""
     rows = []
     for index, point in enumerate(points):
-        rows.append([2 * index] + point[1:])
+        rows.append([first + 2 * index] + point[1:])
         if index < len(points) - 1:
-            rows.append([2 * index + 1, 999, 999, 1.0, 1.0, 0.5, 1.7])
+            rows.append([first + 2 * index + 1, 999, 999, 1.0, 1.0, 0.5, 1.7])
     return rows
 
 
 def sweep_tables(folder, width, codes_before=None):
-    direct = [[0, 0, 64, 0, 4.0e-3, 1.36, 1.35]] + search_rows(width, True, 1)
-    direct.append([len(direct), 0, 64, 0, 4.1e-3, 1.36, 1.35])
-    for code in (codes_before or list(range(1024))) + list(range(1023, -1, -1)):
-        direct.append([len(direct), code, 64, code * 1e-6, 4e-3 - code * 1e-6, 1.8, 1.8])
-    np.savetxt(folder / "direct.txt", with_half_steps(direct))
-    np.savetxt(folder / "swapped.txt", with_half_steps([[0, 0, 64, 0, 4.0e-3, 1.35, 1.36]] + search_rows(width, False, 1)))
+    np.savetxt(folder / "direct.txt", with_half_steps([[0, 0, 64, 0, 4.0e-3, 1.36, 1.35]] + search_rows(width, True, 1)))
+    codes = [[0, code, 64, code * 1e-6, 4e-3 - code * 1e-6, 1.8, 1.8]
+             for code in (codes_before or list(range(1024))) + list(range(1023, -1, -1))]
+    np.savetxt(folder / "codes.txt", with_half_steps(codes, 2 * (15 * width + 2)))
+    np.savetxt(folder / "swapped.txt", with_half_steps([[0, 0, 64, 0, 4.1e-3, 1.35, 1.36]] + search_rows(width, False, 1)))
 
 
 def test_sweep_tables_are_split_into_their_parts(tmp_path):
     width = 3
     sweep_tables(tmp_path, width)
     resets, searches, sweeps = bench.read_sweeps(tmp_path, width, [60] * 15)
-    assert resets == [4.0e-3, 4.1e-3, 4.0e-3]
+    assert resets == [4.0e-3, 4.1e-3]
     assert [len(searches[0]), len(searches[1])] == [15, 15]
     assert list(searches[1][1][0]) == [60, 61, 62]
     assert list(searches[0][0][0]) == [60, 61, 62]
@@ -349,8 +348,8 @@ def test_start_up_file_keeps_signoffs_lines_but_the_compatibility(tmp_path, monk
     assert (bench.start_up(tmp_path) / ".spiceinit").read_text().splitlines() == ["set num_threads=1"]
 
 
-def test_sweep_iterations_add_both_sweeps():
-    text = "Total iterations = 30000\nNo. of Data Rows : 196\nTotal iterations = 4259\nTotal iterations = 4259\n"
-    assert bench.sweep_iterations(text) == 34259
+def test_sweep_iterations_add_all_three_analyses():
+    text = "Total iterations = 9163\nNo. of Data Rows : 391\nTotal iterations = 28950\nTotal iterations = 9039\n"
+    assert bench.sweep_iterations(text) == 47152
     with pytest.raises(MeasurementError):
-        bench.sweep_iterations("Total iterations = 30000\n")
+        bench.sweep_iterations("Total iterations = 9163\nTotal iterations = 28950\n")

@@ -90,17 +90,17 @@ benches/comparator.sp makes decisions one code and half a code apart in both ori
 2.68 mV a code at tt, ss_cold and ff_hot, decision 0.48, 0.63 and 0.39 ns after the falling clock edge).
 
 `make converter-clocked` runs the same testbench with clk_dac running through reset and calibration, on
-mismatch samples 1 and 2 at tt (signoff draws mismatch only for two or more samples). Both runs calibrated
-in 228.8 cycles with unit errors from −9 to +12 LSB/4, and the sampled sine errors were 0.259 and 0.252 LSB.
+mismatch samples 1 and 2 at tt (signoff draws mismatch only for two or more samples). One run of the
+committed target (commit e572845, schematic) gave these figures; both calibrated in 228.8 cycles, and
+cal_done rose 1.43 µs before the first sine sample.
 
-| Sample | Sine error | Full scale | Table K₀ to K₁₅ |
-|---|---|---|---|
-| 1 | 0.259 LSB | 3.867 mA | 76 79 73 73 78 76 72 70 62 60 58 50 57 66 64 52 |
-| 2 | 0.252 LSB | 3.888 mA | 85 79 80 73 70 67 68 68 72 73 65 66 63 62 54 43 |
+| Sample | Sine error | Full scale | Unit errors by slot (LSB/4) | Table K₀ to K₁₅ |
+|---|---|---|---|---|
+| 1 | 0.176 LSB | 3.868 mA | −3 +6 0 −5 +2 +4 +2 +7 +2 +2 +8 −7 −9 +2 +12 | 75 78 72 72 77 75 71 69 62 60 58 50 57 66 64 52 |
+| 2 | 0.252 LSB | 3.888 mA | +6 −1 +7 +3 +3 −1 0 −4 −1 +8 −1 +3 +1 +8 +11 | 85 79 80 73 70 67 68 68 72 73 65 66 63 62 54 43 |
 
-These runs used the XSPICE default truncation tolerance and a converter deck that predates its CPU-time
-line, so their post scripts stopped at the cost step after printing every other figure, and the target
-ended with an error. The committed target has not been run again.
+Each run took about 900,000 Newton iterations and 210,000 timepoints, 133 and 135 CPU minutes with two
+running beside other simulations (table under Simulation cost).
 
 The linearity testbench calibrates on transistors with clk_dac stopped (benches/calibration.sp) and then
 sweeps the current cells of the same draw at DC (benches/sweeps.sp): the 1024 codes before and after the
