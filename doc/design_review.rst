@@ -109,9 +109,10 @@ cases 8 to 11, and a review of the first cut with ngspice's own cost counts adde
        legs are unit devices with m and mult (177 fewer MOSFETs). The DC sweeps run on the current cells
        alone (benches/sweeps.sp) in make-before-break half steps, from the bias levels that the same
        draw's calibration run reads in reset, with the latch's tail node given a DC path and reltol at
-       1e-4; the table, windows and snake order are pwl lookups. No sweep falls back to gmin stepping.
-     - converter and linearity rows in CI at every corner and sample; every testbench's counts in the
-       README
+       1e-4; the searches and the code sweeps are separate analyses; the table, windows and snake order
+       are pwl lookups. tt sample 3 still falls back to gmin stepping in its searches.
+     - converter rows in CI at every corner; linearity rows in CI at eight of the nine samples (tt sample
+       3 open, in signoff/pending); every testbench's counts in the README
    * - 13
      - The rig tied the core's cal_route to cal_mode, so the sweep deck's route source drove a net that
        nothing else touched. The sweep after the table equalled the sweep before it.

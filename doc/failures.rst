@@ -204,6 +204,7 @@ Mode changes inside one DC analysis
    from the reset nodesets, and from them Newton converged or not by a few millivolts of the starting
    levels. The searches and the code sweeps are now separate analyses, each from its own operating
    point, with the buses and preamplifier outputs of normal operation as nodesets for the code sweeps.
-   On the calibrations of the nine CI samples the code sweeps took 28,942 to 29,196 iterations and none
-   fell back; tt sample 3 still falls back to dynamic gmin stepping once in each orientation of its
-   searches, between the 14th and the 15th unit, and gives no figure.
+   On the calibrations of nine samples (tt from a CI run, ss_cold and ff_hot from signoff sim) the code
+   sweeps took 28,942 to 29,196 iterations and none fell back. tt sample 3 still falls back to dynamic
+   gmin stepping once in each orientation of its searches, between the 14th and the 15th unit, and
+   gives no figure; its cause is not found yet.

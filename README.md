@@ -63,8 +63,9 @@ the splitter returns the other eight ninths to the supply.
 
 ## Results
 
-Every figure comes from the schematic (no layout exists yet), from `signoff sim signoff/ebecal.toml BENCH
---corner C` on the committed circuits, nominal devices unless a sample is named. Rows that are not met,
+Every figure comes from the schematic (no layout exists yet), from the CI run of commit 6db16f2 or from
+`signoff sim signoff/ebecal.toml BENCH --corner C` on the same circuits, nominal devices unless a sample
+is named. Rows that are not met,
 and parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
@@ -72,7 +73,7 @@ and parts not built yet, are listed in signoff/pending.
 | function_typical, function: worst sampled sine error | ≤ 1 LSB | 0.193 | 0.172 | 0.104 | converter |
 | cal_cycles | ≤ 256 | 228.8 | 228.8 | 228.8 | converter |
 | power (ngspice supplies plus OpenSTA logic) | ≤ 25 mW | 14.43 (12.91 + 1.52) | | | converter |
-| inl_after, dnl_after, trim_codes | ≤ 1.0, 0.5 LSB; ≤ 1 code | not known yet | not known yet | not known yet | linearity |
+| inl_after, dnl_after, trim_codes (worst of the samples with a figure) | ≤ 1.0, 0.5 LSB; ≤ 1 code | 0.444, 0.287, 0.439 (samples 1 and 2; sample 3 gives none) | 0.360, 0.349, 0.466 | 0.632, 0.280, 0.431 | linearity |
 | settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.40 ns | 1.66 ns | 1.26 ns | settle |
 | glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.85 | 2.80 to 2.85 over the corners | | settle |
 | phase_margin of the bias loop | ≥ 50° | 81.4° | 85.0° | 78.8° | opamp |
@@ -110,14 +111,38 @@ bus and output nodes that the calibration run reads in reset, from which the swe
 unless the two sweeps differ at code 0 by the table's correction 2(K₀ − 64)·LSB/4 within one step plus
 10%, and on any gmin, source or transient stepping in the sweeps.
 
-The sweep source steps twice a point: at the step between two points every switch that is on at either
-of them is on, so no current cell is cut off while Newton moves between points. The latch's tail node,
+The direct searches, the two code sweeps and the swapped searches are three DC analyses, each from its
+own operating point, and the sweep source steps twice a point: at the step between two points every
+switch that is on at either of them is on, so no current cell is cut off while Newton moves between
+points. The latch's tail node,
 which has no DC path while the comparator clock is held high, is tied to ground through 1 MΩ in the sweep
 deck (the latch's inputs are gates, so no measured figure moves by more than 1 µV or 1 nA), and reltol is
 1e-4, at which the reset points of the two orientations agree within 5 ppm. doc/failures.rst records why
 each of these was needed.
 
-FIGURES_PLACEHOLDER
+The CI run of commit 6db16f2 gave these figures (schematic, three fixed mismatch samples a corner). Every
+sample calibrated in 228.8 cycles without cal_error. The same-draw check (outn in reset, calibration
+run against DC sweep) read 3.6 to 63.1 ppm against its 300 ppm bound, and the two orientations' reset
+points agreed within 1.1 ppm.
+
+| Corner, sample | inl_before | inl_after | dnl_after (worst major carry) | trim_error | mean unit error | largest table distance from 63.5 |
+|---|---|---|---|---|---|---|
+| tt 1 | 4.378 | 0.314 | 0.277 (0.277) | 0.408 code | 0.400 LSB | 13.5 codes |
+| tt 2 | 3.920 | 0.444 | 0.287 (0.287) | 0.439 | 0.733 | 22.5 |
+| tt 3 | no figure | no figure | no figure | no figure | | |
+| ss_cold 1 | 4.881 | 0.360 | 0.243 (0.243) | 0.301 | 0.417 | 13.5 |
+| ss_cold 2 | 4.365 | 0.251 | 0.349 (0.349) | 0.466 | 0.750 | 23.5 |
+| ss_cold 3 | 2.386 | 0.210 | 0.153 (0.153) | 0.359 | 0.900 | 27.5 |
+| ff_hot 1 | 4.255 | 0.632 | 0.273 (0.273) | 0.416 | 0.333 | 12.5 |
+| ff_hot 2 | 3.815 | 0.428 | 0.250 (0.250) | 0.364 | 0.633 | 21.5 |
+| ff_hot 3 | 2.062 | 0.371 | 0.280 (0.280) | 0.431 | 0.867 | 26.5 |
+
+INL and DNL are in LSB. tt sample 3 calibrated (228.8 cycles), but its DC searches fell back to dynamic
+gmin stepping once in each orientation, between the 14th and the 15th unit's searches, and the testbench
+stops on any fallback, so inl_after, dnl_after and trim_codes stay in signoff/pending. tt sample 2 gave
+the same figures with the sweep deck of commit e572845 (0.444, 0.287 and 0.439), so the changes to the
+DC sweeps move none of its figures; its calibration, and so its trim codes, did not change.
+
 
 ## Using it
 
@@ -145,25 +170,24 @@ testbenches fail when ngspice reports that the image could not be opened.
 
 ## Simulation cost
 
-The CI wall time on a clean clone with 8 cores was 40 minutes (2,417 s) for commit ee69ad5, on an otherwise
-idle machine. It ended SIGNOFF OPEN, with every converter row met at every corner. Every linearity run gave
-no figure: tt sample 3 stopped because outn in reset moved by 510 ppm between its direct and swapped sweeps,
-and the other eight were cut at their 20-minute limit, during the calibration or the DC sweeps. Later
-commits change only documents and the reasons in signoff/pending.
+The CI wall time on a clean clone with 8 cores was 27 minutes (1,644 s) for commit 6db16f2, on an otherwise
+idle machine. It ended SIGNOFF OPEN: every converter row met at every corner, and the linearity rows met
+on the eight samples that gave a figure. Later commits change only documents and the reasons in
+signoff/pending.
 
 ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
-([spice] options in signoff/ebecal.toml). CPU times were taken with six to nine simulations sharing the
-8 cores, so they are slower than on an idle machine.
+([spice] options in signoff/ebecal.toml). CPU times were taken with six to ten simulations sharing the
+8 cores, so they are slower than on an idle machine. The converter and linearity rows come from the CI
+run of commit 6db16f2.
 
 | Testbench | Newton iterations | Timepoints | CPU time | Note |
 |---|---|---|---|---|
-| converter, tt | 165,784 | 39,516 | 19 min | 233,671 iterations and 60,848 timepoints at the XSPICE default tolerance |
-| converter, ss_cold | 177,866 | 41,084 | 20 min | |
-| converter, ff_hot | 159,069 | 38,268 | 19 min | |
-| converter-clocked, tt samples 1 and 2 | 1,195,701 and 1,220,005 | 297,869 and 300,280 | 133 and 136 min | default tolerance, clk_dac running from power-up |
-| linearity calibration, tt sample 1 | 96,756 | 22,711 | 9.6 min | 130,665 iterations and 33,633 timepoints at the default tolerance, same table |
-| linearity calibration, tt sample 2 | 92,860 | 21,882 | 11 min | |
-| linearity DC sweeps, tt sample 2 | 57,817 | 2,441 points | 8.7 min | no fallback |
+| converter, tt | 165,784 | 39,516 | 21 min | 233,671 iterations and 60,848 timepoints at the XSPICE default tolerance |
+| converter, ss_cold | 177,866 | 41,084 | 23 min | |
+| converter, ff_hot | 159,069 | 38,268 | 20 min | |
+| converter-clocked, tt samples 1 and 2 | 903,390 and 900,376 | 215,162 and 209,783 | 135 and 133 min | clk_dac running from power-up, commit e572845 |
+| linearity calibration, nine samples | 91,388 to 105,531 | 21,798 to 23,749 | 12.0 to 13.0 min | ss_cold the dearest |
+| linearity DC sweeps, eight samples | 36,814 to 48,183 | 4,877 steps | 46 to 70 s | three analyses; no fallback |
 | settle, tt | 30,028 | 8,446 | 4 min | |
 | clock, tt | 12,740 | 4,141 | 6 s | |
 | comparator, tt | 27,949 | 10,201 | 9 s | |
@@ -174,7 +198,17 @@ The truncation tolerance of 3 was kept after the calibration of tt sample 1 gave
 table as at 1, so INL after calibration cannot move either. At 7 the converter run at tt stored a table
 14 codes away at its ends, so 7 was not taken.
 
-One linearity sample takes 20 to 26 minutes of wall time with two running at once, so the nine samples and
-the three converter runs do not fit in an hour on 8 cores. The linearity testbench is limited to 20 minutes
-in signoff/ebecal.toml, which keeps CI within the hour, and its rows stay open until it is cheaper. Its
-budget of 25,000 Newton iterations for the DC sweeps is missed by the code sweeps alone (about 15 a code).
+A linearity run costs about 93,000 to 106,000 Newton iterations of calibration and 37,000 to 48,000 of DC
+sweeps, about 140,000 in all against the 130,000 aimed at, and the sweeps miss their budget of 25,000.
+They solve 2,440 points at 13-code search windows, each with a make-before-break step, at 6 to 8
+iterations a step. Straight steps cost 35,000 iterations at tt, but at ss_cold they ran out of iterations
+at every code where splitter leg 0 turns off (232,425 iterations for one sweep), so the half steps were
+kept. The linearity testbench's limit of 30 minutes is more than 1.5 times its slowest run in CI (14 CPU
+minutes), and so is the converter's 50 (23 CPU minutes).
+
+Where the calibration's timepoints go (tt sample 2, whole calibration deck): ngspice accepted 18,300 and
+rejected 3,581 timepoints, about 76 accepted in each 50 ns clk_cal cycle. 34 of them fall within 1 ns
+after the rising edge of clk_cal, where the logic's new SAR code passes the bridges, the kit buffers and
+the calibration DAC's switches and the comparator resets, and 20 within 1 ns of the falling edge, where
+the latch decides and the hold latch and cmp follow. The other 22 spread over the 48 ns between, while the
+buses settle. The switching edges, not the settling, set the step.
