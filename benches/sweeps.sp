@@ -31,8 +31,8 @@ XCn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .csparam last={2 * (15 * width + 2049)}
 .csparam searches_last={2 * 15 * width}
 
-* schedule of the direct sweep, by point n: reset (0), 15 trim searches, reset again, 1024 codes before
-* the table and 1024 with it
+* schedule by point n: reset (0), 15 trim searches, reset again (which no analysis visits), 1024 codes
+* before the table and 1024 with it
 .func searching(n) {(n > 0.5) * (n < searches_end + 0.5)}
 .func before(n) {(n > searches_end + 1.5) * (n < searches_end + 1025.5)}
 .func after(n) {n > searches_end + 1025.5}
@@ -203,10 +203,11 @@ Vclk_cmp clk_cmp 0 {vddd}
 Rtail xcells.xcmp.ltail vssa 1meg
 
 * Newton iterations a point and tolerance
-* Where Newton runs out of iterations at a point, ngspice solves it again from the nodesets, which hold
-* the reset state. In normal mode that failed at ss_cold sample 2, where a unit and seven calibration
-* DAC cells switch together, and fell back to gmin stepping. With 200 iterations that point converges
-* from its neighbour (400 cost 25% more iterations in all).
+* Where Newton runs out of iterations at a point, ngspice solves it again from the nodesets. When the
+* code sweeps still shared an analysis with the searches, whose nodesets hold the reset state, that
+* failed at ss_cold sample 2, where a unit and seven calibration DAC cells switch together, and fell
+* back to gmin stepping. With 200 iterations that point converges from its neighbour (400 cost 25% more
+* iterations in all).
 * At the default reltol of 1e-3 Newton stopped short in the bias loop, whose gain is high: the reset
 * points of the two orientations of tt sample 1 differed by 749 ppm of outn. At 1e-4 they agree within
 * 5 ppm, for 5% more iterations.
