@@ -172,8 +172,9 @@ testbenches fail when ngspice reports that the image could not be opened.
 
 The CI wall time on a clean clone with 8 cores was 27 minutes (1,644 s) for commit 6db16f2, on an otherwise
 idle machine. It ended SIGNOFF OPEN: every converter row met at every corner, and the linearity rows met
-on the eight samples that gave a figure. Later commits change only documents and the reasons in
-signoff/pending.
+on the eight samples that gave a figure. A rerun on a clean clone of commit 1cf0a3e, which changes only
+documents, the reasons in signoff/pending and comments, took 32 minutes (1,892 s) and gave the same
+figures.
 
 ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
 ([spice] options in signoff/ebecal.toml). CPU times were taken with six to ten simulations sharing the
