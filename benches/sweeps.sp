@@ -215,33 +215,85 @@ Rtail xcells.xcmp.ltail vssa 1meg
 
 .control
 set wr_singlescale
-save v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
+save v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb) v(xcells.bus_u) v(xcells.bus_r) v(outn)
 
 * Each part is its own analysis from its own start, because Newton often fails where the calibration
 * DAC leaves the buses for the outputs or returns, and solving such a point again from the nodesets of
 * the other mode fell back to gmin stepping (tt samples 2 and 3). A reset keeps the sample's mismatch
 * and starts the iteration count again.
+* Newton also fails from the neighbouring point where a unit leaves or joins the bus (tt sample 3, in
+* 200 iterations and in 1,000, and the circuit without mismatch), and ngspice solves the point
+* again from the nodesets, in about 25 iterations when they are near it. From the reset levels, 0.37 V
+* above the buses while a unit is searched, that second try fell back to gmin stepping on tt sample 3
+* where the searches pass from the 14th unit to the 15th. So each orientation's searches start from
+* nodesets read at their own first point: a short analysis from the reset state to that point gives
+* outn in reset and those levels.
 
-* direct searches from the reset state, each point at an even step
-dc vstep 0 $&searches_last 1
-wrdata direct.txt v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
+* reset state and first search point of each orientation, from the reset levels
+dc vstep 0 2 1
+wrdata direct_start.txt v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
 let reset_outn = i(vmn)[0]
 print reset_outn
+let level = v(xcells.bus_u)[2]
+set direct_bus_u = "$&level"
+let level = v(xcells.bus_r)[2]
+set direct_bus_r = "$&level"
+let level = v(xcells.xcmp.prea)[2]
+set direct_prea = "$&level"
+let level = v(xcells.xcmp.preb)[2]
+set direct_preb = "$&level"
+let level = v(outn)[2]
+set direct_outn = "$&level"
+rusage totiter
+
+alterparam orient=1
+reset
+dc vstep 0 2 1
+wrdata swapped_start.txt v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
+let level = v(xcells.bus_u)[2]
+set swapped_bus_u = "$&level"
+let level = v(xcells.bus_r)[2]
+set swapped_bus_r = "$&level"
+let level = v(xcells.xcmp.prea)[2]
+set swapped_prea = "$&level"
+let level = v(xcells.xcmp.preb)[2]
+set swapped_preb = "$&level"
+let level = v(outn)[2]
+set swapped_outn = "$&level"
 rusage totiter
 
 * code sweeps before and with the table, from code 0 in normal operation
+alterparam orient=0
 alterparam normal=1
 reset
 dc vstep $&codes_first $&last 1
 wrdata codes.txt v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
 rusage totiter
 
-* swapped searches, from the reset state with swap set
+* direct searches from their first point, each point at an even step
 alterparam normal=0
-alterparam orient=1
+alterparam orient=0
+alterparam ns_bus_u=$direct_bus_u
+alterparam ns_bus_r=$direct_bus_r
+alterparam ns_prea=$direct_prea
+alterparam ns_preb=$direct_preb
+alterparam ns_outn=$direct_outn
 reset
-dc vstep 0 $&searches_last 1
+dc vstep 2 $&searches_last 1
+wrdata direct.txt v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
+rusage totiter
+
+* swapped searches from their first point
+alterparam orient=1
+alterparam ns_bus_u=$swapped_bus_u
+alterparam ns_bus_r=$swapped_bus_r
+alterparam ns_prea=$swapped_prea
+alterparam ns_preb=$swapped_preb
+alterparam ns_outn=$swapped_outn
+reset
+dc vstep 2 $&searches_last 1
 wrdata swapped.txt v(code) v(trim) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb)
 rusage all
+
 .endc
 .end

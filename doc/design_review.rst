@@ -110,9 +110,10 @@ cases 8 to 11, and a review of the first cut with ngspice's own cost counts adde
        alone (benches/sweeps.sp) in make-before-break half steps, from the bias levels that the same
        draw's calibration run reads in reset, with the latch's tail node given a DC path and reltol at
        1e-4; the searches and the code sweeps are separate analyses; the table, windows and snake order
-       are pwl lookups. tt sample 3 still falls back to gmin stepping in its searches.
-     - converter rows in CI at every corner; linearity rows in CI at eight of the nine samples (tt sample
-       3 open, in signoff/pending); every testbench's counts in the README
+       are pwl lookups; each orientation's searches start from levels read at their first search
+       point, since from the reset levels tt sample 3 fell back to gmin stepping.
+     - converter and linearity rows in CI at every corner and sample; every testbench's counts in the
+       README
    * - 13
      - The rig tied the core's cal_route to cal_mode, so the sweep deck's route source drove a net that
        nothing else touched. The sweep after the table equalled the sweep before it.

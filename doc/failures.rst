@@ -205,6 +205,30 @@ Mode changes inside one DC analysis
    levels. The searches and the code sweeps are now separate analyses, each from its own operating
    point, with the buses and preamplifier outputs of normal operation as nodesets for the code sweeps.
    On the calibrations of nine samples (tt from a CI run, ss_cold and ff_hot from signoff sim) the code
-   sweeps took 28,942 to 29,196 iterations and none fell back. tt sample 3 still falls back to dynamic
+   sweeps took 28,942 to 29,196 iterations and none fell back. tt sample 3 still fell back to dynamic
    gmin stepping once in each orientation of its searches, between the 14th and the 15th unit, and
-   gives no figure; its cause is not found yet.
+   gave no figure; see the next entry.
+
+Second tries from the reset levels
+   The fallback of tt sample 3 came at the step from the 14th unit's search (trim code 56) to the
+   15th's (code 53). From the half step before it Newton did not converge in 200 iterations, and
+   straight from the point before not in 1,000, although no node but the switch gates moves by more
+   than 90 mV between the two points; an operating point at the same step from nodesets on every node at
+   the half step's levels converged in 16. The first try fails the same way wherever a
+   unit leaves or joins the bus: on tt sample 3 and on the circuit without mismatch, the step from reset
+   to the first search point took 200 iterations and then about 25. ngspice's second try solves the
+   point again from the nodesets, and those held the reset levels, 0.37 V above the buses' level while
+   a unit is searched; at that one step of tt sample 3 it fell back to gmin stepping.
+   Tried first: reltol 1e-3 converged at that step, but it is the tolerance at which the bias loop
+   stopped 749 ppm short (entry above); gmin of 1e-10 or 1 Tohm shunts on every node (rshunt) let the
+   second try converge there but left the first try failing; tying the latch's tail to either supply
+   did not help. In a deck of one unit's source, cascode and two switches with ideal bias, a switch
+   turning off while the other stays on failed the same way, and converged with the sparse solver or
+   with pivrel at 0.1, which points at KLU reusing the pivots of its last full factorization; in the
+   full deck neither removed the failure, pivrel at 0.1 tripled the iterations to the 14th unit and
+   0.3 or 0.5 fell back to gmin stepping.
+   Fix: each orientation's searches start from nodesets read at their own first search point (bus_u,
+   bus_r, both preamplifier outputs and outn), which a short analysis from the reset state gives along
+   with outn in reset. On the saved calibrations of tt sample 3 and of the three ss_cold and three
+   ff_hot samples the sweeps ran without a fallback, and the six ss_cold and ff_hot samples gave the
+   same INL, DNL and trim figures as before, to the last printed digit.

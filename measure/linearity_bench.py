@@ -25,6 +25,9 @@ WINDOW = 6
 START = ("vgate", "vcas", "vsplit", "sense", "vbn", "out1", "tail", "mir", "pbias", "cas_src", "split_src", "src",
          "nref", "iref", "outn", "bus_u", "bus_r", "prea", "preb")
 
+# DC analyses of the sweep deck: two starts, the code sweeps and two searches
+ANALYSES = 5
+
 FALLBACKS = r"(?mi)^.*(starting (dynamic |true )?gmin stepping|starting source stepping|transient op started)"
 
 
@@ -119,10 +122,11 @@ def cost(text, transient):
 
 
 def sweep_iterations(text):
-    """Newton iterations of the three DC analyses, each counted from its own start after a reset."""
+    """Newton iterations of the five DC analyses, each counted from its own start after a reset."""
     counts = [int(count) for count in re.findall(r"Total iterations\s*=\s*(\d+)", text)]
-    if len(counts) < 3:
-        raise MeasurementError("the sweep log lacks the iteration count of an analysis; did all three run?")
+    if len(counts) != ANALYSES:
+        raise MeasurementError(f"the sweep log holds {len(counts)} iteration counts, expected one for each of "
+                               f"its {ANALYSES} analyses; did all run?")
     return sum(counts)
 
 
@@ -165,7 +169,7 @@ def searches_of(trim, difference, width, lows):
     """Codes and prea - preb of each slot's search window, in rising code order."""
     searches = []
     for slot in range(UNITS):
-        rows = slice(1 + slot * width, 1 + (slot + 1) * width)
+        rows = slice(slot * width, (slot + 1) * width)
         codes, first = np.unique(np.round(trim[rows]), return_index=True)
         inside = (codes >= lows[slot]) & (codes < lows[slot] + width)
         if not np.array_equal(codes[inside], np.arange(lows[slot], lows[slot] + width)):
@@ -175,14 +179,22 @@ def searches_of(trim, difference, width, lows):
 
 
 def read_sweeps(folder, width, lows):
-    """outn in reset, trim searches by orientation and code sweeps from the three DC analyses' tables.
+    """outn in reset, trim searches by orientation and code sweeps from the five DC analyses' tables.
 
-    direct.txt holds the reset state and the direct searches, codes.txt the two code sweeps, and
-    swapped.txt the reset state with swap set and the swapped searches, each point with the
-    make-before-break step after it. The two reset points are returned, direct first."""
+    direct_start.txt holds the reset state and the first direct search point, direct.txt the direct
+    searches from that point, codes.txt the two code sweeps, and swapped_start.txt and swapped.txt the
+    same as the first two with swap set; each point has the make-before-break step after it. The two
+    reset points are returned, direct first."""
     searches_end = UNITS * width
-    _, trim, _, outn, prea, preb = read_table(folder / "direct.txt", searches_end + 1)
-    searches = [searches_of(trim, prea - preb, width, lows)]
+    resets, searches = [], []
+    for name in ("direct", "swapped"):
+        start = read_table(folder / f"{name}_start.txt", 2)
+        _, trim, _, _, prea, preb = read_table(folder / f"{name}.txt", searches_end, 2)
+        if round(start[1][1]) != round(trim[0]):
+            raise MeasurementError(f"{folder / name}_start.txt ends at trim code {start[1][1]:.0f}, and "
+                                   f"{name}.txt starts at {trim[0]:.0f}")
+        resets.append(start[3][0])
+        searches.append(searches_of(trim, prea - preb, width, lows))
     code, _, outp_codes, outn_codes, _, _ = read_table(folder / "codes.txt", 2048, 2 * (searches_end + 2))
     sweeps = {}
     for name, start in (("before", 0), ("after", 1024)):
@@ -191,9 +203,7 @@ def read_sweeps(folder, width, lows):
         if not np.array_equal(np.round(code[rows][order]), np.arange(1024)):
             raise MeasurementError(f"{folder / 'codes.txt'}: the {name} sweep does not hold every code once")
         sweeps[name] = (outp_codes - outn_codes)[rows][order]
-    _, trim_swapped, _, outn_swapped, prea_swapped, preb_swapped = read_table(folder / "swapped.txt", searches_end + 1)
-    searches.append(searches_of(trim_swapped, prea_swapped - preb_swapped, width, lows))
-    return [outn[0], outn_swapped[0]], searches, sweeps
+    return resets, searches, sweeps
 
 
 def main():
@@ -273,8 +283,9 @@ def main():
     print(f"calibration_timepoints = {calibration['timepoints']:.0f}")
     print(f"calibration_iterations = {calibration['iterations']:.0f}")
     print(f"calibration_cpu_s = {calibration_cpu:.1f}")
-    print(f"sweep_points = {30 * width + 2050}")
-    print(f"sweep_steps = {2 * (30 * width + 2050) - 3}")
+    # two starts of 2 points, two searches of 15 * width points from the start's last, 2048 codes
+    print(f"sweep_points = {2 * 2 + 2 * UNITS * width + 2048}")
+    print(f"sweep_steps = {2 * 3 + 2 * (2 * UNITS * width - 1) + 2 * 2048 - 1}")
     print(f"sweep_iterations = {iterations}")
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
 

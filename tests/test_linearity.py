@@ -278,11 +278,15 @@ def with_half_steps(points, first=0):
 
 
 def sweep_tables(folder, width, codes_before=None):
-    np.savetxt(folder / "direct.txt", with_half_steps([[0, 0, 64, 0, 4.0e-3, 1.36, 1.35]] + search_rows(width, True, 1)))
+    """The five tables of the sweep deck: each orientation's start (reset and first search point) and
+    searches from that point, and the code sweeps."""
+    for name, rising, reset in (("direct", True, [4.0e-3, 1.36, 1.35]), ("swapped", False, [4.1e-3, 1.35, 1.36])):
+        searches = search_rows(width, rising, 1)
+        np.savetxt(folder / f"{name}_start.txt", with_half_steps([[0, 0, 64, 0] + reset, searches[0]]))
+        np.savetxt(folder / f"{name}.txt", with_half_steps(searches, 2))
     codes = [[0, code, 64, code * 1e-6, 4e-3 - code * 1e-6, 1.8, 1.8]
              for code in (codes_before or list(range(1024))) + list(range(1023, -1, -1))]
     np.savetxt(folder / "codes.txt", with_half_steps(codes, 2 * (15 * width + 2)))
-    np.savetxt(folder / "swapped.txt", with_half_steps([[0, 0, 64, 0, 4.1e-3, 1.35, 1.36]] + search_rows(width, False, 1)))
 
 
 def test_sweep_tables_are_split_into_their_parts(tmp_path):
@@ -309,6 +313,29 @@ def test_a_table_without_its_half_steps_fails(tmp_path):
     np.savetxt(tmp_path / "swapped.txt", table)
     with pytest.raises(MeasurementError):
         bench.read_sweeps(tmp_path, 3, [60] * 15)
+
+
+def test_a_start_that_ends_away_from_its_search_fails(tmp_path):
+    sweep_tables(tmp_path, 3)
+    table = np.loadtxt(tmp_path / "direct_start.txt")
+    table[2, 2] += 1
+    np.savetxt(tmp_path / "direct_start.txt", table)
+    with pytest.raises(MeasurementError):
+        bench.read_sweeps(tmp_path, 3, [60] * 15)
+
+
+def test_a_missing_start_table_fails(tmp_path):
+    sweep_tables(tmp_path, 3)
+    (tmp_path / "swapped_start.txt").unlink()
+    with pytest.raises(MeasurementError):
+        bench.read_sweeps(tmp_path, 3, [60] * 15)
+
+
+def test_sweep_iterations_sum_the_five_analyses_and_need_each():
+    text = "".join(f"Total iterations = {count}\n" for count in (251, 252, 28944, 5430, 5431))
+    assert bench.sweep_iterations(text) == 40308
+    with pytest.raises(MeasurementError):
+        bench.sweep_iterations(text.replace("Total iterations = 5431\n", ""))
 
 
 def test_a_search_that_misses_its_window_fails(tmp_path):
@@ -348,8 +375,3 @@ def test_start_up_file_keeps_signoffs_lines_but_the_compatibility(tmp_path, monk
     assert (bench.start_up(tmp_path) / ".spiceinit").read_text().splitlines() == ["set num_threads=1"]
 
 
-def test_sweep_iterations_add_all_three_analyses():
-    text = "Total iterations = 9163\nNo. of Data Rows : 391\nTotal iterations = 28950\nTotal iterations = 9039\n"
-    assert bench.sweep_iterations(text) == 47152
-    with pytest.raises(MeasurementError):
-        bench.sweep_iterations("Total iterations = 9163\nTotal iterations = 28950\n")

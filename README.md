@@ -73,7 +73,7 @@ and parts not built yet, are listed in signoff/pending.
 | function_typical, function: worst sampled sine error | ≤ 1 LSB | 0.193 | 0.172 | 0.104 | converter |
 | cal_cycles | ≤ 256 | 228.8 | 228.8 | 228.8 | converter |
 | power (ngspice supplies plus OpenSTA logic) | ≤ 25 mW | 14.43 (12.91 + 1.52) | | | converter |
-| inl_after, dnl_after, trim_codes (worst of the samples with a figure) | ≤ 1.0, 0.5 LSB; ≤ 1 code | 0.444, 0.287, 0.439 (samples 1 and 2; sample 3 gives none) | 0.360, 0.349, 0.466 | 0.632, 0.280, 0.431 | linearity |
+| inl_after, dnl_after, trim_codes (worst of three samples) | ≤ 1.0, 0.5 LSB; ≤ 1 code | 0.444, 0.287, 0.439 | 0.360, 0.349, 0.466 | 0.632, 0.280, 0.431 | linearity |
 | settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.40 ns | 1.66 ns | 1.26 ns | settle |
 | glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.85 | 2.80 to 2.85 over the corners | | settle |
 | phase_margin of the bias loop | ≥ 50° | 81.4° | 85.0° | 78.8° | opamp |
@@ -111,25 +111,30 @@ bus and output nodes that the calibration run reads in reset, from which the swe
 unless the two sweeps differ at code 0 by the table's correction 2(K₀ − 64)·LSB/4 within one step plus
 10%, and on any gmin, source or transient stepping in the sweeps.
 
-The direct searches, the two code sweeps and the swapped searches are three DC analyses, each from its
-own operating point, and the sweep source steps twice a point: at the step between two points every
-switch that is on at either of them is on, so no current cell is cut off while Newton moves between
-points. The latch's tail node,
+The sweep deck runs five DC analyses, each from its own operating point after a reset: in each
+orientation a short one from the reset state to the first search point, which gives outn in reset and
+the levels of the buses, the preamplifier outputs and outn there; the two code sweeps; and the direct
+and swapped searches, which start at their first search point from those levels. Newton fails from the
+neighbouring point where a unit leaves or joins the bus, and ngspice then solves the point again from
+the nodesets; from the reset levels that second try fell back to gmin stepping on tt sample 3. The
+sweep source steps twice a point: at the step between two points every switch that is on at either of
+them is on, so no current cell is cut off while Newton moves between points. The latch's tail node,
 which has no DC path while the comparator clock is held high, is tied to ground through 1 MΩ in the sweep
 deck (the latch's inputs are gates, so no measured figure moves by more than 1 µV or 1 nA), and reltol is
 1e-4, at which the reset points of the two orientations agree within 5 ppm. doc/failures.rst records why
 each of these was needed.
 
-The CI run of commit 6db16f2 gave these figures (schematic, three fixed mismatch samples a corner). Every
-sample calibrated in 228.8 cycles without cal_error. The same-draw check (outn in reset, calibration
-run against DC sweep) read 3.6 to 63.1 ppm against its 300 ppm bound, and the two orientations' reset
-points agreed within 1.1 ppm.
+The CI run of commit 6db16f2 gave these figures (schematic, three fixed mismatch samples a corner), but
+those of tt sample 3, which come from `signoff sim signoff/ebecal.toml linearity --corner tt` with the
+sweep deck that starts the searches from their first point. Every sample calibrated in 228.8 cycles
+without cal_error. The same-draw check (outn in reset, calibration run against DC sweep) read 2.9 to
+63.1 ppm against its 300 ppm bound, and the two orientations' reset points agreed within 1.1 ppm.
 
 | Corner, sample | inl_before | inl_after | dnl_after (worst major carry) | trim_error | mean unit error | largest table distance from 63.5 |
 |---|---|---|---|---|---|---|
 | tt 1 | 4.378 | 0.314 | 0.277 (0.277) | 0.408 code | 0.400 LSB | 13.5 codes |
 | tt 2 | 3.920 | 0.444 | 0.287 (0.287) | 0.439 | 0.733 | 22.5 |
-| tt 3 | no figure | no figure | no figure | no figure | | |
+| tt 3 | 2.134 | 0.299 | 0.218 (0.218) | 0.319 | 0.883 | 26.5 |
 | ss_cold 1 | 4.881 | 0.360 | 0.243 (0.243) | 0.301 | 0.417 | 13.5 |
 | ss_cold 2 | 4.365 | 0.251 | 0.349 (0.349) | 0.466 | 0.750 | 23.5 |
 | ss_cold 3 | 2.386 | 0.210 | 0.153 (0.153) | 0.359 | 0.900 | 27.5 |
@@ -137,11 +142,14 @@ points agreed within 1.1 ppm.
 | ff_hot 2 | 3.815 | 0.428 | 0.250 (0.250) | 0.364 | 0.633 | 21.5 |
 | ff_hot 3 | 2.062 | 0.371 | 0.280 (0.280) | 0.431 | 0.867 | 26.5 |
 
-INL and DNL are in LSB. tt sample 3 calibrated (228.8 cycles), but its DC searches fell back to dynamic
-gmin stepping once in each orientation, between the 14th and the 15th unit's searches, and the testbench
-stops on any fallback, so inl_after, dnl_after and trim_codes stay in signoff/pending. tt sample 2 gave
-the same figures with the sweep deck of commit e572845 (0.444, 0.287 and 0.439), so the changes to the
-DC sweeps move none of its figures; its calibration, and so its trim codes, did not change.
+INL and DNL are in LSB. tt sample 3 gave no figure in the CI run of commit 6db16f2: its DC searches fell
+back to dynamic gmin stepping between the 14th and the 15th unit's searches, and the testbench stops on
+any fallback. Since the searches start from levels read at their first search point (doc/failures.rst,
+"Second tries from the reset levels"), it gives the figures above. The same sweep deck on the saved
+calibrations of the ss_cold and ff_hot samples, and `signoff sim signoff/ebecal.toml linearity --corner tt`,
+gave every other sample's figures unchanged to the last printed digit. tt sample 2 gave the same figures
+with the sweep deck of commit e572845 (0.444, 0.287 and 0.439), so the changes to the DC sweeps since then
+move none of its figures; its calibration, and so its trim codes, did not change.
 
 
 ## Using it
@@ -178,7 +186,7 @@ figures.
 
 ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
 ([spice] options in signoff/ebecal.toml). CPU times were taken with six to ten simulations sharing the
-8 cores, so they are slower than on an idle machine. The converter and linearity rows come from the CI
+8 cores, so they are slower than on an idle machine. The converter and linearity calibration rows come from the CI
 run of commit 6db16f2.
 
 | Testbench | Newton iterations | Timepoints | CPU time | Note |
@@ -188,7 +196,7 @@ run of commit 6db16f2.
 | converter, ff_hot | 159,069 | 38,268 | 20 min | |
 | converter-clocked, tt samples 1 and 2 | 903,390 and 900,376 | 215,162 and 209,783 | 135 and 133 min | clk_dac running from power-up, commit e572845 |
 | linearity calibration, nine samples | 91,388 to 105,531 | 21,798 to 23,749 | 12.0 to 13.0 min | ss_cold the dearest |
-| linearity DC sweeps, eight samples | 36,814 to 48,183 | 4,877 steps | 46 to 70 s | three analyses; no fallback |
+| linearity DC sweeps, nine samples | 36,819 to 47,814 | 4,879 steps | 140 to 190 s | five analyses, no fallback; tt from signoff sim, ss_cold and ff_hot on their saved calibrations, six to nine runs sharing the cores |
 | settle, tt | 30,028 | 8,446 | 4 min | |
 | clock, tt | 12,740 | 4,141 | 6 s | |
 | comparator, tt | 27,949 | 10,201 | 9 s | |
