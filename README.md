@@ -63,7 +63,8 @@ the splitter returns the other eight ninths to the supply.
 
 ## Results
 
-Every figure comes from the schematic (no layout exists yet), from the CI run of commit 6db16f2 or from
+Every figure comes from the schematic (no layout exists yet), from the CI run of commit 9dde036 (which
+gave the same figures as that of commit 6db16f2, and those of tt sample 3 besides) or from
 `signoff sim signoff/ebecal.toml BENCH --corner C` on the same circuits, nominal devices unless a sample
 is named. Rows that are not met,
 and parts not built yet, are listed in signoff/pending.
@@ -124,10 +125,8 @@ deck (the latch's inputs are gates, so no measured figure moves by more than 1 Â
 1e-4, at which the reset points of the two orientations agree within 5 ppm. doc/failures.rst records why
 each of these was needed.
 
-The CI run of commit 6db16f2 gave these figures (schematic, three fixed mismatch samples a corner), but
-those of tt sample 3, which come from `signoff sim signoff/ebecal.toml linearity --corner tt` with the
-sweep deck that starts the searches from their first point. Every sample calibrated in 228.8 cycles
-without cal_error. The same-draw check (outn in reset, calibration run against DC sweep) read 2.9 to
+The CI run of commit 9dde036 gave these figures (schematic, three fixed mismatch samples a corner).
+Every sample calibrated in 228.8 cycles without cal_error. The same-draw check (outn in reset, calibration run against DC sweep) read 2.9 to
 63.1 ppm against its 300 ppm bound, and the two orientations' reset points agreed within 1.1 ppm.
 
 | Corner, sample | inl_before | inl_after | dnl_after (worst major carry) | trim_error | mean unit error | largest table distance from 63.5 |
@@ -145,11 +144,10 @@ without cal_error. The same-draw check (outn in reset, calibration run against D
 INL and DNL are in LSB. tt sample 3 gave no figure in the CI run of commit 6db16f2: its DC searches fell
 back to dynamic gmin stepping between the 14th and the 15th unit's searches, and the testbench stops on
 any fallback. Since the searches start from levels read at their first search point (doc/failures.rst,
-"Second tries from the reset levels"), it gives the figures above. The same sweep deck on the saved
-calibrations of the ss_cold and ff_hot samples, and `signoff sim signoff/ebecal.toml linearity --corner tt`,
-gave every other sample's figures unchanged to the last printed digit. tt sample 2 gave the same figures
-with the sweep deck of commit e572845 (0.444, 0.287 and 0.439), so the changes to the DC sweeps since then
-move none of its figures; its calibration, and so its trim codes, did not change.
+"Second tries from the reset levels"), it gives the figures above, and the other eight samples gave the
+same figures as in that run, to the last printed digit. tt sample 2 gave the same figures with the
+sweep deck of commit e572845 (0.444, 0.287 and 0.439), so the changes to the DC sweeps since then move
+none of its figures; its calibration, and so its trim codes, did not change.
 
 
 ## Using it
@@ -178,25 +176,32 @@ testbenches fail when ngspice reports that the image could not be opened.
 
 ## Simulation cost
 
-The CI wall time on a clean clone with 8 cores was 27 minutes (1,644 s) for commit 6db16f2, on an otherwise
-idle machine. It ended SIGNOFF OPEN: every converter row met at every corner, and the linearity rows met
-on the eight samples that gave a figure. A rerun on a clean clone of commit 1cf0a3e, which changes only
-documents, the reasons in signoff/pending and comments, took 32 minutes (1,892 s) and gave the same
-figures.
+The CI wall time on a clean clone with 8 cores was 48 minutes (2,892 s) for commit 9dde036, on an otherwise
+idle machine. It ended SIGNOFF OPEN, with every converter and linearity row met at every corner and
+sample and only the rows of signoff/pending open. The converter and calibration runs took the same
+Newton iterations and timepoints as in the CI run of commit 6db16f2, which took 27 minutes (1,644 s), but
+1.6 to 1.8 times its CPU time (the converter at tt 165,784 iterations in both, 37.8 CPU minutes against
+21). The DC sweeps took 133 to 237 CPU seconds a sample against 46 to 70; their deck gained two short analyses (335 to 512
+iterations a sample) and two resets, and the earlier sweep deck, run the same day with
+`signoff sim signoff/ebecal.toml linearity --corner tt`, took 153 and 158 s on tt samples 1 and 2
+against 46 to 70 s a sample in that CI run.
+The slowest linearity sample (ss_cold sample 2, 21.5 and 3.7 CPU minutes) stayed within its 30-minute
+limit and the slowest converter run (ss_cold, 41 CPU minutes) within its 50, with less margin than the
+1.5 times that signoff/ebecal.toml kept against the earlier run. A rerun of commit 1cf0a3e took 32 minutes (1,892 s).
 
 ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
 ([spice] options in signoff/ebecal.toml). CPU times were taken with six to ten simulations sharing the
-8 cores, so they are slower than on an idle machine. The converter and linearity calibration rows come from the CI
-run of commit 6db16f2.
+8 cores, so they are slower than on an idle machine. The converter and linearity rows come from the CI
+run of commit 9dde036.
 
 | Testbench | Newton iterations | Timepoints | CPU time | Note |
 |---|---|---|---|---|
-| converter, tt | 165,784 | 39,516 | 21 min | 233,671 iterations and 60,848 timepoints at the XSPICE default tolerance |
-| converter, ss_cold | 177,866 | 41,084 | 23 min | |
-| converter, ff_hot | 159,069 | 38,268 | 20 min | |
+| converter, tt | 165,784 | 39,516 | 38 min | 233,671 iterations and 60,848 timepoints at the XSPICE default tolerance |
+| converter, ss_cold | 177,866 | 41,084 | 41 min | |
+| converter, ff_hot | 159,069 | 38,268 | 36 min | |
 | converter-clocked, tt samples 1 and 2 | 903,390 and 900,376 | 215,162 and 209,783 | 135 and 133 min | clk_dac running from power-up, commit e572845 |
-| linearity calibration, nine samples | 91,388 to 105,531 | 21,798 to 23,749 | 12.0 to 13.0 min | ss_cold the dearest |
-| linearity DC sweeps, nine samples | 36,819 to 47,814 | 4,879 steps | 140 to 190 s | five analyses, no fallback; tt from signoff sim, ss_cold and ff_hot on their saved calibrations, six to nine runs sharing the cores |
+| linearity calibration, nine samples | 91,388 to 105,531 | 21,798 to 23,749 | 18.8 to 21.5 min | ss_cold the dearest |
+| linearity DC sweeps, nine samples | 36,819 to 47,814 | 4,879 steps | 133 to 237 s | five analyses, no fallback |
 | settle, tt | 30,028 | 8,446 | 4 min | |
 | clock, tt | 12,740 | 4,141 | 6 s | |
 | comparator, tt | 27,949 | 10,201 | 9 s | |
