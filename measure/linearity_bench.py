@@ -27,6 +27,11 @@ START = ("vgate", "vcas", "vsplit", "sense", "vbn", "out1", "tail", "mir", "pbia
 
 # DC analyses of the sweep deck: two starts, the code sweeps and two searches
 ANALYSES = 5
+# The first search point, solved at the end of its start analysis and again from the levels read there,
+# must be the same solution: prea - preb within 0.1 mV (0.005 code; CI read under 1.3 uV) and outn
+# within 20 ppm (CI read under 1.1 ppm).
+START_AGREEMENT_V = 1e-4
+START_AGREEMENT_PPM = 20
 
 FALLBACKS = r"(?mi)^.*(starting (dynamic |true )?gmin stepping|starting source stepping|transient op started)"
 
@@ -189,10 +194,15 @@ def read_sweeps(folder, width, lows):
     resets, searches = [], []
     for name in ("direct", "swapped"):
         start = read_table(folder / f"{name}_start.txt", 2)
-        _, trim, _, _, prea, preb = read_table(folder / f"{name}.txt", searches_end, 2)
+        _, trim, _, outn, prea, preb = read_table(folder / f"{name}.txt", searches_end, 2)
         if round(start[1][1]) != round(trim[0]):
             raise MeasurementError(f"{folder / name}_start.txt ends at trim code {start[1][1]:.0f}, and "
                                    f"{name}.txt starts at {trim[0]:.0f}")
+        moved_v = abs((start[4][1] - start[5][1]) - (prea[0] - preb[0]))
+        moved_ppm = abs(start[3][1] / outn[0] - 1) * 1e6
+        if moved_v > START_AGREEMENT_V or moved_ppm > START_AGREEMENT_PPM:
+            raise MeasurementError(f"{name}: the first search point differs between its two solutions by "
+                                   f"{moved_v * 1e3:.3f} mV of prea - preb and {moved_ppm:.1f} ppm of outn")
         resets.append(start[3][0])
         searches.append(searches_of(trim, prea - preb, width, lows))
     code, _, outp_codes, outn_codes, _, _ = read_table(folder / "codes.txt", 2048, 2 * (searches_end + 2))

@@ -324,6 +324,20 @@ def test_a_start_that_ends_away_from_its_search_fails(tmp_path):
         bench.read_sweeps(tmp_path, 3, [60] * 15)
 
 
+@pytest.mark.parametrize("column, shift, fails", [(5, 10e-6, False), (5, 0.5e-3, True), (6, -0.5e-3, True),
+                                                  (4, 3.5e-3 * 5e-6, False), (4, 3.5e-3 * 100e-6, True)])
+def test_the_first_search_point_must_agree_between_its_two_solutions(tmp_path, column, shift, fails):
+    sweep_tables(tmp_path, 3)
+    table = np.loadtxt(tmp_path / "swapped_start.txt")
+    table[2, column] += shift
+    np.savetxt(tmp_path / "swapped_start.txt", table)
+    if fails:
+        with pytest.raises(MeasurementError):
+            bench.read_sweeps(tmp_path, 3, [60] * 15)
+    else:
+        bench.read_sweeps(tmp_path, 3, [60] * 15)
+
+
 def test_a_missing_start_table_fails(tmp_path):
     sweep_tables(tmp_path, 3)
     (tmp_path / "swapped_start.txt").unlink()

@@ -110,7 +110,9 @@ table, and a 13-code DC search around every unit's trim code in both orientation
 interpolated. The testbench fills in only the sample's table, search windows and the levels of 19 bias,
 bus and output nodes that the calibration run reads in reset, from which the sweeps start. It fails
 unless the two sweeps differ at code 0 by the table's correction 2(K₀ − 64)·LSB/4 within one step plus
-10%, and on any gmin, source or transient stepping in the sweeps.
+10%, on any gmin, source or transient stepping in the sweeps, and when the first search point, solved at
+the end of its start analysis and again from the levels read there, differs by more than 0.1 mV of
+prea − preb or 20 ppm of outn (the nine CI samples of commit 9dde036 differ by under 1.3 µV and 1.1 ppm).
 
 The sweep deck runs five DC analyses, each from its own operating point after a reset: in each
 orientation a short one from the reset state to the first search point, which gives outn in reset and
