@@ -189,7 +189,10 @@ iterations a sample) and two resets, and the earlier sweep deck, run the same da
 against 46 to 70 s a sample in that CI run.
 The slowest linearity sample (ss_cold sample 2, 21.5 and 3.7 CPU minutes) stayed within its 30-minute
 limit and the slowest converter run (ss_cold, 41 CPU minutes) within its 50, with less margin than the
-1.5 times that signoff/ebecal.toml kept against the earlier run. A rerun of commit 1cf0a3e took 32 minutes (1,892 s).
+1.5 times that signoff/ebecal.toml kept against the earlier run. A rerun of commit 1cf0a3e took 32 minutes (1,892 s). The clean-clone run of commit 3e6345f,
+which adds the check that the first search point's two solutions agree, took 38 minutes (2,256 s) and
+ended SIGNOFF OPEN with the same figures; its converter runs took 28 to 31 CPU minutes and its linearity
+samples 16.7 to 19.8 (ss_cold sample 1 the slowest), with the same iterations.
 
 ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
 ([spice] options in signoff/ebecal.toml). CPU times were taken with six to ten simulations sharing the
