@@ -29,7 +29,12 @@ XRU vdda bus_u 0 sky130_fd_pr__res_high_po w=5.73 l=26.11
 XRR vdda bus_r 0 sky130_fd_pr__res_high_po w=5.73 l=26.11
 
 .control
-save v(vgate) v(opa_out) i(vprobe)
+save v(vgate) v(opa_out) i(vprobe) v(sense) v(iref)
+
+* regulation error and first-stage headroom at the operating point
+op
+let reg_error_mv = 1e3*(v(sense) - v(iref))
+print reg_error_mv
 
 * voltage injection, then current injection
 alter VPROBE acmag=1

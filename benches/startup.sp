@@ -41,6 +41,15 @@ if startup_us lt 0
 end
 print startup_us
 
+* the cascode and splitter gate lines, which reset must also wait for
+meas tran vcas_final find v(vcas) at=14.9u
+meas tran vsplit_final find v(vsplit) at=14.9u
+let vcas_out = abs(v(vcas) - vcas_final) gt 0.01*vcas_final
+let vsplit_out = abs(v(vsplit) - vsplit_final) gt 0.01*vsplit_final
+let vcas_us = 1e6*(vecmax(time*vcas_out) - ramp_done)
+let vsplit_us = 1e6*(vecmax(time*vsplit_out) - ramp_done)
+print vcas_us vsplit_us
+
 * report the simulation cost
 rusage all
 rusage all > rusage.txt

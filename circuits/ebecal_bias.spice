@@ -44,18 +44,19 @@ XMB vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 XMN1 pbias vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMB, 10 uA
 XMP0 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a 0.13 V saturation voltage, so XMP2 stays saturated 0.3 V below vdda
 XMP1 vcas pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMP0, 10 uA
-XMP2 vsplit pbias vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA, so the splitter gate line settles within 2.0 us of the ramp at ss_cold
+XMP2 vsplit pbias vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA, so the splitter gate line settles within 3.0 us of the ramp at ss_cold
 
-* The bias current follows vdda, and with it the drops in XRX and XRY, which places
-* M1's drain and nref higher where the supply leaves room.
-
-* cascode gate
-XMC vcas vcas cas_src vssa sky130_fd_pr__nfet_01v8 w=2.56 l=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ the unit's M2 density at 10 uA, source near M1's drain for the same body effect
-XRX cas_src vssa vssa sky130_fd_pr__res_high_po w=0.35 l=8.4 $ 9.1 kohm carries both chains, holds M1's drain at 0.27 V at tt (0.22 V ss_cold, 0.32 V ff_hot)
+* place M1's drain by a follower of the source gate
+* A follower at a tenth of M1's current density sits about a threshold below vgate, so cas_src
+* and the units' M1 drain follow M1's saturation voltage over process and temperature. The
+* resistor that placed them before ran M1 into triode at ss, 85 C and 1.71 V.
+XMC vcas vcas cas_src vssa sky130_fd_pr__nfet_01v8 w=2.56 l=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ the unit's M2 density at 10 uA, source at M1's drain level for the same body effect
+XMF vdda vgate cas_src vssa sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1's length, so the threshold tracks; 10 uA at 0.25 uA/um keeps M1 67 to 111 mV out of triode
+XMK cas_src vbn vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 x the bias diode, 40 uA: the two chains' 30 uA and the follower's 10 uA
 
 * splitter gate, stacked on the cascode chain so that nref follows M1's drain
-XML vsplit vsplit split_src vssa sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the splitter legs' density at tt, 1.9 uA/um at l=5
-XRY split_src cas_src vssa sky130_fd_pr__res_high_po w=0.35 l=14.5 $ 15 kohm, holds nref 0.21 to 0.31 V above M1's drain
+XML vsplit vsplit split_src vssa sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ the splitter legs' density, 0.78 uA/um at l=4
+XRY split_src cas_src vssa sky130_fd_pr__res_high_po w=0.35 l=14.5 $ 15 kohm; its drop follows vdda, where the legs' drains also rise, and holds nref 0.25 to 0.30 V above M1's drain
 
 * gate line decoupling
 XCD vgate vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, seven times the 0.55 pF gate line, takes the switching kickback; the loop is compensated with it
