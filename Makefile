@@ -5,7 +5,7 @@ RTL := rtl/ebecal_pkg.sv rtl/ebecal_ctrl.sv rtl/ebecal_datapath.sv rtl/ebecal_lo
 CONFIG := signoff/ebecal.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps logic tables code test converter converter-clocked signoff clean
+.PHONY: all deps logic tables code test converter converter-clocked crossings drift signoff clean
 
 all: logic
 
@@ -60,6 +60,44 @@ converter-clocked: deps logic
 	signoff sim $(CLOCKED) converter_clocked --corner tt --at dac_early=4400 -j 2; status=$$?; \
 	for log in build/signoff/converter_clocked.sim.converter_clocked/spec/converter_clocked/*/post.log; do \
 	  echo "== $$log"; grep -E '^(slot|table|cal_done|worst)' $$log; done; exit $$status
+
+# short testbenches at every crossing of the specification's ranges, and linearity at the headroom
+# corner and with the two supplies apart; the figures go into doc/crossings.rst
+CROSSINGS := crossings/ebecal_crossings.toml
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_rhigh,ss_hot_rlow,ss_cold_rlow,ff_hot_rhigh,vdda_high,vddd_high
+crossings: deps logic
+	signoff sim $(CROSSINGS) opamp startup settle comparator carry --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	  --out build/signoff/crossings_short; short=$$?; \
+	signoff sim $(CROSSINGS) linearity --corner ss_hot_rhigh,ss_hot_rlow -j $(JOBS) \
+	  --out build/signoff/crossings_headroom; headroom=$$?; \
+	signoff sim $(CROSSINGS) linearity --corner vdda_high --samples 2 -j $(JOBS) \
+	  --out build/signoff/crossings_supplies; supplies=$$?; \
+	test $$short$$headroom$$supplies = 000
+
+# calibration at one temperature end and DC sweeps at the other, at tt on two mismatch samples
+# signoff draws mismatch only for a row with two or more samples, so the configuration made here
+# adds stretch rows on the swept figures.
+DRIFT := build/drift.toml
+CELLS := ["ebecal_array", "ebecal_lsbs", "ebecal_caldac", "ebecal_bias", "ebecal_opamp", "ebecal_driver", \
+          "ebecal_clock", "ebecal_comparator"]
+drift: deps logic
+	mkdir -p build
+	printf '%s\n' 'include = "$(CONFIG)"' '' \
+	  '[[bench]]' 'name = "drift_hot"' 'command = "python3 measure/linearity_bench.py --sweep-temp 85"' \
+	  'cell = $(CELLS)' 'minutes = 60' '' \
+	  '[[bench]]' 'name = "drift_cold"' 'command = "python3 measure/linearity_bench.py --sweep-temp -40"' \
+	  'cell = $(CELLS)' 'minutes = 60' '' \
+	  '[[spec]]' 'name = "drift_hot_inl"' 'about = "Calibrated at -40 C, swept at 85 C: peak INL after calibration"' \
+	  'figure = "drift_hot.inl_after_drift_lsb"' 'max = 1.0' 'unit = "LSB"' 'stretch = true' \
+	  'samples = 2' 'corners = ["tt"]' 'reason = "a long run outside CI, at typical process"' '' \
+	  '[[spec]]' 'name = "drift_cold_inl"' 'about = "Calibrated at 85 C, swept at -40 C: peak INL after calibration"' \
+	  'figure = "drift_cold.inl_after_drift_lsb"' 'max = 1.0' 'unit = "LSB"' 'stretch = true' \
+	  'samples = 2' 'corners = ["tt"]' 'reason = "a long run outside CI, at typical process"' > $(DRIFT)
+	signoff sim $(DRIFT) drift_hot --corner tt --at temp=-40 -j $(JOBS) --out build/signoff/drift_hot; hot=$$?; \
+	signoff sim $(DRIFT) drift_cold --corner tt --at temp=85 -j $(JOBS) --out build/signoff/drift_cold; cold=$$?; \
+	for log in build/signoff/drift_*/spec/drift_*/*/command.log; do \
+	  echo "== $$log"; grep -E '^(inl|dnl|worst_carry|drift_sweep_temp|cal_cycles)' $$log; done; \
+	test $$hot$$cold = 00
 
 signoff: logic
 	signoff run -j $(JOBS) $(CONFIG)

@@ -22,7 +22,7 @@ cases 8 to 11, and a review of the first cut with ngspice's own cost counts adde
      - high
      - The centred error d = 126 - s is used. The DC searches of the linearity testbench
        interpolate each orientation's crossing, so they expose such a bias rather than repeat it. They
-       cover 21 codes around the averaged SAR code, which holds the crossing because the bus difference
+       cover 13 codes around the averaged SAR code, which holds the crossing because the bus difference
        is monotonic in the code. A finer calibration
        DAC was not taken, because the specification fixes a 7-bit quarter-LSB one.
      - trim_codes and dnl_after rows (linearity testbench, 3 corners x 3 samples)
@@ -82,7 +82,7 @@ cases 8 to 11, and a review of the first cut with ngspice's own cost counts adde
        calibration on two fixed mismatch samples at tt, outside CI because of its cost. The linearity
        testbench calibrates mismatched samples with clk_dac stopped and checks their trim codes against
        DC searches of the same draw.
-     - `make converter-clocked` (samples 1 and 2 at tt: sine errors 0.259 and 0.252 LSB)
+     - `make converter-clocked` (samples 1 and 2 at tt: sine errors 0.176 and 0.252 LSB)
    * - 10
      - Making the splitter legs the reference's cascode forces every unit's cascode to the legs' total
        size, about 256 times the source's area, set by the legs' matching.
@@ -90,7 +90,8 @@ cases 8 to 11, and a review of the first cut with ngspice's own cost counts adde
      - The reference has the units' own cascode and the splitter is stacked above it. The cascode
        (w=64 l=1, 32 times the source's area) is now set by its output conductance, which holds the
        reference source's drain within 4 mV of a unit's.
-     - benches/array_dc.sp (drain voltages of the unit and reference sources)
+     - carry_gap row (compared share in calibration against conversion) and the mean unit error
+       that the linearity testbench prints at every corner
    * - 11
      - A table made at a cold power-up is wrong once the die is hot: the current errors from threshold
        mismatch shrink by about 25%, which leaves about 0.45 LSB rms at each major carry.

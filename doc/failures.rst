@@ -84,8 +84,8 @@ DC sweeps that did not converge
    Without keepers the drivers' latch nodes have no DC path, and the operating point of the sweep
    run failed through gmin and source stepping. A 1 Tohm shunt on every node and more Newton
    iterations let it converge. Exhaustive 128-code trim searches then took too long, so each
-   orientation is searched over 21 codes around the unit's averaged SAR code, which holds the
-   crossing because the bus difference is monotonic in the code.
+   orientation is searched over a window around the unit's averaged SAR code (21 codes at first,
+   13 since), which holds the crossing because the bus difference is monotonic in the code.
 
 Simulation time of the whole converter
    The whole converter is about 1730 transistors with the logic co-simulated, and the runs are slow.
@@ -232,3 +232,31 @@ Second tries from the reset levels
    with outn in reset. On the saved calibrations of tt sample 3 and of the three ss_cold and three
    ff_hot samples the sweeps ran without a fallback, and the six ss_cold and ff_hot samples gave the
    same INL, DNL and trim figures as before, to the last printed digit.
+
+Reference stack out of saturation when slow, hot and at the low supply
+   At ss, 85 C and 1.71 V with high resistors, the splitter legs (w=2 l=5) had 0.345 V across them
+   against a saturation voltage of 0.315 V, and the reference's sources ran in triode (Vds 0.233 V,
+   Vdsat 0.235 V). Two resistors set M1's drain and nref from a bias current that follows vdda, so
+   neither followed the saturation voltage, which rises with temperature. The leg switches' drains
+   also sit about 13 mV lower on bus_r in calibration than on the outputs in conversion, and with the
+   legs at the edge of saturation that moved the compared share by 0.28 LSB (benches/carry.sp on
+   nominal devices), every unit was trimmed short by as much, and dnl_after reached 0.523 LSB on one
+   locked sample at that corner.
+   Fix: a follower of vgate at a tenth of M1's current density places M1's drain, 67 mV or more above
+   its saturation voltage at every corner and crossing; the legs are w=5 l=4 (twice the area, W/L
+   three times as large, saturation voltage 0.18 V at 85 C); the leg switches and the surplus leg's
+   series device are low-threshold devices, which lifts the leg drains by about 90 mV. Widening only
+   the bus switches, to put the leg drains at one level in both modes, was tried first: the switch
+   widths between 0.6 and 1.2 um fall in model bins whose thresholds differ by up to 20 mV, and the
+   level they gave moved from -21 to +9 mV over the corners. The carry_gap row now holds the gap to
+   0.068 LSB or less at the temperature and supply ends of every corner.
+
+Bias op-amp input pair in triode with low resistors
+   At ss, -40 C and 1.71 V with low resistors, the reference string drops less, the input common mode
+   rises to 1.21 V, and out1 (at the mirror voltage, vdda less a standard pfet's 1.2 V of Vsg) fell
+   to 0.49 V, 30 mV under the inputs' saturation voltage. The loop gain fell to 48 dB, sense sat
+   17.9 mV from iref and the unit current was 241.3 uA instead of 249.9 uA.
+   Fix: the mirror and the second stage's pfet are low-threshold devices at l=0.75, which puts out1
+   0.45 V or more above the tail at every corner and crossing, with 72 to 80 dB of loop gain and 68 to
+   80 degrees of phase margin. The loop_gain and regulation rows hold it at the temperature and
+   supply ends of every corner.

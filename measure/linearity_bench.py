@@ -1,5 +1,6 @@
 """Linearity testbench of one mismatch sample."""
 
+import argparse
 import os
 import re
 import resource
@@ -216,7 +217,47 @@ def read_sweeps(folder, width, lows):
     return resets, searches, sweeps
 
 
+def header_at(folder, temperature):
+    """The sample's header with another temperature, so that a second sweep keeps the draw."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if len(re.findall(r"(?m)^\.temp\s+\S+\s*$", header)) != 1:
+        raise MeasurementError(f"{os.environ['SIGNOFF_HEADER']}: expected exactly one .temp line")
+    path = folder / "header.spice"
+    path.write_text(re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temperature:g}", header))
+    return path
+
+
+def drift_sweep(folder, temperature, params, table, width, lows, init):
+    """INL and DNL with the table of this calibration, swept at another temperature."""
+    drift = folder / "drift"
+    drift.mkdir(exist_ok=True)
+    print(f"sweeping again at {temperature:g} C with the table calibrated at {os.environ.get('SIGNOFF_TEMP', '?')} C",
+          flush=True)
+    includes = [header_at(drift, temperature), os.environ["SIGNOFF_NETLIST"]]
+    text, cpu = ngspice(compose(SWEEPS, drift, includes, params), init)
+    steppings = fallbacks(text)
+    print(f"drift_sweep_fallbacks = {steppings}")
+    if steppings:
+        raise MeasurementError(f"the sweep at {temperature:g} C fell back to gmin, source or transient stepping "
+                               f"{steppings} times")
+    _, _, sweeps = read_sweeps(drift, width, lows)
+    shift, expected = table_shift(sweeps["before"], sweeps["after"], table[0])
+    check_table_shift(shift, expected)
+    steps_after = dnl(sweeps["after"])
+    print(f"drift_sweep_temp = {temperature:g}")
+    print(f"inl_before_drift_lsb = {np.max(np.abs(inl(sweeps['before']))):.4f}")
+    print(f"inl_after_drift_lsb = {np.max(np.abs(inl(sweeps['after']))):.4f}")
+    print(f"dnl_after_drift_lsb = {np.max(np.abs(steps_after)):.4f}")
+    print(f"worst_carry_drift_lsb = {max(abs(steps_after[64 * m - 1]) for m in range(1, 16)):.4f}")
+    print(f"drift_sweep_iterations = {sweep_iterations(text)}")
+    print(f"drift_sweep_cpu_s = {cpu:.1f}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep-temp", type=float,
+                        help="sweep once more at this temperature, with the table calibrated at the corner's")
+    arguments = parser.parse_args()
     folder = environment()
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     init = start_up(folder)
@@ -298,6 +339,10 @@ def main():
     print(f"sweep_steps = {2 * 3 + 2 * (2 * UNITS * width - 1) + 2 * 2048 - 1}")
     print(f"sweep_iterations = {iterations}")
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
+
+    # sweep at the other temperature end, for the recalibration rule
+    if arguments.sweep_temp is not None:
+        drift_sweep(folder, arguments.sweep_temp, params, table, width, lows, init)
 
 
 if __name__ == "__main__":

@@ -389,3 +389,21 @@ def test_start_up_file_keeps_signoffs_lines_but_the_compatibility(tmp_path, monk
     assert (bench.start_up(tmp_path) / ".spiceinit").read_text().splitlines() == ["set num_threads=1"]
 
 
+
+
+def test_header_at_another_temperature_keeps_everything_but_the_temperature(tmp_path, monkeypatch):
+    given = tmp_path / "given.spice"
+    given.write_text(".param mismatch_factor=1\n.option seed=3 klu\n.temp -40\n.param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(given))
+    written = bench.header_at(tmp_path, 85).read_text().splitlines()
+    assert written == [".param mismatch_factor=1", ".option seed=3 klu", ".temp 85", ".param vdd=1.8"]
+    assert bench.header_at(tmp_path, -40).read_text().splitlines()[2] == ".temp -40"
+
+
+@pytest.mark.parametrize("text", [".option seed=3\n", ".temp 27\n.temp 85\n", ".temp\n"])
+def test_header_without_exactly_one_temperature_fails(tmp_path, monkeypatch, text):
+    given = tmp_path / "given.spice"
+    given.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(given))
+    with pytest.raises(MeasurementError):
+        bench.header_at(tmp_path, 85)
