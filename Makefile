@@ -5,7 +5,7 @@ RTL := rtl/ebecal_pkg.sv rtl/ebecal_ctrl.sv rtl/ebecal_datapath.sv rtl/ebecal_lo
 CONFIG := signoff/ebecal.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps logic tables code test converter converter-clocked signoff clean
+.PHONY: all deps logic layout tables code test converter converter-clocked signoff clean
 
 all: logic
 
@@ -27,6 +27,12 @@ build/logic/ebecal_cosim.vvp: $(RTL) benches/cosim/ebecal_cosim.sv
 build/logic/ebecal_logic.v: $(RTL) flow/synth.tcl
 	mkdir -p $(@D)
 	OUT=$@ TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl
+
+# drawn unit array
+layout: deps build/gds/ebecal_array.gds
+
+build/gds/ebecal_array.gds: layout/ebecal_array.py
+	$(PYTHON) layout/ebecal_array.py $@
 
 # generated tables and stimulus, committed with their generators
 tables:
@@ -61,7 +67,7 @@ converter-clocked: deps logic
 	for log in build/signoff/converter_clocked.sim.converter_clocked/spec/converter_clocked/*/post.log; do \
 	  echo "== $$log"; grep -E '^(slot|table|cal_done|worst)' $$log; done; exit $$status
 
-signoff: logic
+signoff: logic layout
 	signoff run -j $(JOBS) $(CONFIG)
 
 clean:

@@ -1,0 +1,329 @@
+# Ebecal unit array layout
+import pathlib
+import sys
+
+import gdstk
+
+GRID = 0.005
+LAYER = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "substrate": (64, 59)}
+
+# Columns from left to right, one stack each: U<n> unit, R reference, D dummy.
+# The reference sits at the centre and every third slot out from it, so its centroid is the
+# array's centre. Units follow the switching order outwards in mirrored pairs (8 and 6, 9 and 5,
+# and so on), so a linear gradient cancels after each pair. Unit 7, which switches first, is one
+# slot right of the centre, mirrored by a dummy stack.
+COLUMNS = ["D",
+           "R", "U0", "U1", "R", "U2", "U3", "R", "U4", "U5", "R", "U6", "D",
+           "R",
+           "U7", "U8", "R", "U9", "U10", "R", "U11", "U12", "R", "U13", "U14", "R",
+           "D"]
+PITCH = 12.0
+
+# Contact and finger rules (um)
+LICON = 0.17
+LICON_PITCH = 0.34
+MCON = 0.17
+MCON_PITCH = 0.36
+VIA = 0.15
+GATE_GAP = 0.08          # licon to gate
+END_DIFF = 0.31          # diffusion from the end gate to the outer edge
+STRIP_M1 = 0.29          # met1 over a source or drain, wide enough to enclose a via
+ENDCAP = 0.13
+IMPLANT = 0.125
+BAR = 0.33               # poly bar and li1 pad height
+BAR_GAP = 0.3            # diffusion edge to poly bar
+
+# Rows (um, bottom of diffusion or tap)
+TAP_BOTTOM = 0.0
+DUMMY_BOTTOM = 1.5
+M1_ROW = 10.5
+TAP_MID = 19.0
+M2_ROW = 20.6
+TAP_CASC = 29.1
+SWITCH_ROW = 30.2
+DUMMY_TOP = 39.3
+TAP_TOP = 48.4
+TOP = 49.5
+TAP_HEIGHT = 0.53
+W = 8.0                  # every finger is 8 um wide
+
+# Horizontal met2 tracks: (bottom, top)
+TRACK = {
+    "vgate": (M1_ROW - 0.715, M1_ROW - 0.215),
+    "vssa_source": (M1_ROW + 0.5, M1_ROW + 1.1),
+    "vcas": (M2_ROW - 0.715, M2_ROW - 0.215),
+    "src": (M2_ROW + 0.6, M2_ROW + 1.1),
+    "casc_low": (M2_ROW + 2.0, M2_ROW + 2.5),
+    "nref": (M2_ROW + 3.5, M2_ROW + 4.5),
+    "casc_high": (SWITCH_ROW + 0.6, SWITCH_ROW + 1.1),
+    "outp": (SWITCH_ROW + 1.8, SWITCH_ROW + 2.8),
+    "outn": (SWITCH_ROW + 3.5, SWITCH_ROW + 4.5),
+    "bus_u": (SWITCH_ROW + 5.2, SWITCH_ROW + 6.2),
+}
+TAP_ROWS = [TAP_BOTTOM, TAP_MID, TAP_CASC, TAP_TOP]
+
+# Device x offsets within a column
+M2_X = 0.5
+M1_X = 5.24              # drain strip on M2's middle source strip
+SWITCH_X = {"p": 1.0, "n": 4.5, "c": 8.0}
+LINK_X = 11.85           # casc riser between the cascode and the switches
+TIE_X = [2.0, 9.0]       # tap row contacts clear of the risers
+TOP_TIE_X = [3.6, 7.1, 10.6]
+LEFT = -2.0
+SPINE = (-1.6, -1.0)
+RIGHT = len(COLUMNS) * PITCH + 0.5
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, name, x, y):
+        number, texttype = TEXT[layer]
+        self.cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+    def via(self, x, y):
+        self.square("via", x, y, VIA)
+
+
+def column_strips(length, size, pitch, edge):
+    """Centres of as many cuts as fit along a strip, centred on it."""
+    count = int((length - 2 * edge - size) / pitch + 1e-9) + 1
+    span = (count - 1) * pitch
+    start = (length - span) / 2
+    return [start + index * pitch for index in range(count)]
+
+
+def mos(draw, x0, y0, length, fingers, metal=True):
+    """Fingers of W along x with vertical gates; returns the strip centres and the gate spans.
+    Dummies take no met1, so that tracks can pass over them."""
+    pitch = length + LICON + 2 * GATE_GAP
+    width = 2 * END_DIFF + fingers * length + (fingers - 1) * (LICON + 2 * GATE_GAP)
+    draw.rect("diff", x0, y0, x0 + width, y0 + W)
+    draw.rect("nsdm", x0 - IMPLANT, y0 - IMPLANT, x0 + width + IMPLANT, y0 + W + IMPLANT)
+    strips = [x0 + END_DIFF - GATE_GAP - LICON / 2 + index * pitch for index in range(fingers + 1)]
+    gates = [(x0 + END_DIFF + index * pitch, x0 + END_DIFF + index * pitch + length)
+             for index in range(fingers)]
+    licons = column_strips(W, LICON, LICON_PITCH, 0.06)
+    mcons = column_strips(W, MCON, MCON_PITCH, 0.3)
+    for x in strips:
+        for y in licons:
+            draw.square("licon", x, y0 + y, LICON)
+        draw.rect("li1", x - LICON / 2, y0 + licons[0] - LICON / 2 - 0.08,
+                  x + LICON / 2, y0 + licons[-1] + LICON / 2 + 0.08)
+        if not metal:
+            continue
+        for y in mcons:
+            draw.square("mcon", x, y0 + y, MCON)
+        draw.rect("met1", x - STRIP_M1 / 2, y0 + mcons[0] - MCON / 2 - 0.06,
+                  x + STRIP_M1 / 2, y0 + mcons[-1] + MCON / 2 + 0.06)
+    return strips, gates
+
+
+def strip_span(y0):
+    """Vertical extent of a strip's met1."""
+    mcons = column_strips(W, MCON, MCON_PITCH, 0.3)
+    return y0 + mcons[0] - MCON / 2 - 0.06, y0 + mcons[-1] + MCON / 2 + 0.06
+
+
+def gate_bar(draw, gates, y0, side, contacts):
+    """Poly bar joining the gates below (side -1) or above (side +1) the diffusion, with
+    poly contacts at the given x and an li1 strap over them; returns the bar's centre."""
+    if side < 0:
+        centre = y0 - BAR_GAP - BAR / 2
+        far = y0 + W + ENDCAP
+    else:
+        centre = y0 + W + BAR_GAP + BAR / 2
+        far = y0 - ENDCAP
+    left, right = gates[0][0], gates[-1][1]
+    if right - left < BAR:
+        middle = (left + right) / 2
+        left, right = middle - BAR / 2, middle + BAR / 2
+    draw.rect("poly", left, centre - BAR / 2, right, centre + BAR / 2)
+    for gate_left, gate_right in gates:
+        draw.rect("poly", gate_left, centre, gate_right, far)
+    for x in contacts:
+        draw.square("licon", x, centre, LICON)
+    draw.rect("npc", min(contacts) - 0.185, centre - 0.185, max(contacts) + 0.185, centre + 0.185)
+    draw.rect("li1", min(contacts) - 0.165, centre - BAR / 2, max(contacts) + 0.165, centre + BAR / 2)
+    return centre
+
+
+def tap_row(draw, y0, strap):
+    """p-tap across the array with an li1 strap, and a met1 strap when nothing crosses it."""
+    centre = y0 + TAP_HEIGHT / 2
+    draw.rect("tap", LEFT, y0, RIGHT, y0 + TAP_HEIGHT)
+    draw.rect("psdm", LEFT - IMPLANT, y0 - IMPLANT, RIGHT + IMPLANT, y0 + TAP_HEIGHT + IMPLANT)
+    for x in column_strips(RIGHT - LEFT, LICON, LICON_PITCH, 0.12):
+        draw.square("licon", LEFT + x, centre, LICON)
+    draw.rect("li1", LEFT, centre - BAR / 2, RIGHT, centre + BAR / 2)
+    draw.rect("met2", SPINE[0], centre - 0.265, RIGHT, centre + 0.265)
+    draw.via(sum(SPINE) / 2, centre)
+    if strap:
+        for x in column_strips(RIGHT - LEFT, MCON, MCON_PITCH, 0.06):
+            draw.square("mcon", LEFT + x, centre, MCON)
+        draw.rect("met1", LEFT, centre - 0.165, RIGHT, centre + 0.165)
+        for index in range(len(COLUMNS) + 1):
+            draw.via(index * PITCH, centre)
+    return centre
+
+
+def dummy_single(draw, x0, y0, side, reach):
+    """Source-shaped dummy, every terminal tied by li1 to the level `reach`."""
+    strips, gates = mos(draw, x0, y0, 0.25, 1, metal=False)
+    centre = gate_bar(draw, gates, y0, side, [(gates[0][0] + gates[0][1]) / 2])
+    draw.rect("li1", strips[0] - LICON / 2, min(reach, y0 + 0.09),
+              strips[-1] + LICON / 2, max(reach, y0 + W - 0.09))
+    return centre
+
+
+def draw_column(draw, index, kind):
+    x = index * PITCH
+    tap_bottom_centre = TAP_BOTTOM + TAP_HEIGHT / 2
+    tap_top_centre = TAP_TOP + TAP_HEIGHT / 2
+
+    # ring rows above and below
+    dummy_single(draw, x + M1_X, DUMMY_BOTTOM, -1, tap_bottom_centre - BAR / 2)
+    dummy_single(draw, x + M1_X, DUMMY_TOP, +1, tap_top_centre + BAR / 2)
+
+    # source
+    active = kind != "D"
+    m1_strips, m1_gates = mos(draw, x + M1_X, M1_ROW, 0.25, 1, metal=active)
+    m1_gate = gate_bar(draw, m1_gates, M1_ROW, -1, [(m1_gates[0][0] + m1_gates[0][1]) / 2])
+
+    # cascode
+    m2_strips, m2_gates = mos(draw, x + M2_X, M2_ROW, 1.0, 8, metal=active)
+    m2_contacts = [(left + right) / 2 for left, right in m2_gates]
+    m2_gate = gate_bar(draw, m2_gates, M2_ROW, -1, m2_contacts)
+
+    if not active:
+        draw.rect("li1", m1_strips[0] - LICON / 2, DUMMY_BOTTOM + W - 0.09,
+                  m1_strips[-1] + LICON / 2, M1_ROW + W - 0.09)
+        draw.rect("li1", m2_strips[0] - LICON / 2, m2_gate - BAR / 2,
+                  m2_strips[-1] + LICON / 2, TAP_CASC + TAP_HEIGHT / 2)
+        return
+
+    # source terminals: vssa below, drain riser into the cascode's middle source strip
+    draw.square("mcon", (m1_gates[0][0] + m1_gates[0][1]) / 2, m1_gate, MCON)
+    draw.square("met1", (m1_gates[0][0] + m1_gates[0][1]) / 2, m1_gate, 0.35)
+    draw.via((m1_gates[0][0] + m1_gates[0][1]) / 2, m1_gate)
+    draw.via(m1_strips[0], sum(TRACK["vssa_source"]) / 2)
+    low, _ = strip_span(M1_ROW)
+    _, high = strip_span(M2_ROW)
+    draw.rect("met1", m1_strips[1] - STRIP_M1 / 2, low, m1_strips[1] + STRIP_M1 / 2, high)
+
+    # cascode gate and terminals
+    for contact in (m2_contacts[1], m2_contacts[6]):
+        draw.square("mcon", contact, m2_gate, MCON)
+        draw.square("met1", contact, m2_gate, 0.35)
+        draw.via(contact, m2_gate)
+    sources = m2_strips[0::2]
+    drains = m2_strips[1::2]
+    src_y = sum(TRACK["src"]) / 2
+    for strip in sources:
+        draw.via(strip, src_y)
+    draw.rect("met2", sources[0] - 0.3, TRACK["src"][0], sources[-1] + 0.3, TRACK["src"][1])
+
+    if kind == "R":
+        for strip in drains:
+            draw.via(strip, sum(TRACK["nref"]) / 2)
+        return
+
+    # cascode drains up to the switches
+    casc_low = sum(TRACK["casc_low"]) / 2
+    casc_high = sum(TRACK["casc_high"]) / 2
+    for strip in drains:
+        draw.via(strip, casc_low)
+    draw.rect("met2", drains[0] - 0.3, TRACK["casc_low"][0], x + LINK_X + 0.2, TRACK["casc_low"][1])
+    draw.rect("met1", x + LINK_X - 0.15, casc_low - 0.25, x + LINK_X + 0.15, casc_high + 0.25)
+    draw.via(x + LINK_X, casc_low)
+    draw.via(x + LINK_X, casc_high)
+
+    # switches: casc on the even strips, the output on the odd ones
+    unit = kind[1:]
+    first = None
+    for side, output in (("p", "outp"), ("n", "outn"), ("c", "bus_u")):
+        strips, gates = mos(draw, x + SWITCH_X[side], SWITCH_ROW, 0.15, 3)
+        first = strips[0] if first is None else first
+        middle = (gates[1][0] + gates[1][1]) / 2
+        centre = gate_bar(draw, gates, SWITCH_ROW, +1, [middle])
+        draw.square("mcon", middle, centre, MCON)
+        draw.square("met1", middle, centre, 0.35)
+        draw.rect("met1", middle - 0.15, centre, middle + 0.15, TOP)
+        draw.text("met1", f"t{side}{unit}", middle, TOP - 0.15)
+        for strip in strips[0::2]:
+            draw.via(strip, casc_high)
+        for strip in strips[1::2]:
+            draw.via(strip, sum(TRACK[output]) / 2)
+    draw.rect("met2", first - 0.3, TRACK["casc_high"][0], x + LINK_X + 0.2, TRACK["casc_high"][1])
+
+
+def tap_contacts(draw, y0, xs):
+    centre = y0 + TAP_HEIGHT / 2
+    for index in range(len(COLUMNS)):
+        for x in xs:
+            draw.square("mcon", index * PITCH + x, centre, MCON)
+            draw.square("met1", index * PITCH + x, centre, 0.35)
+            draw.via(index * PITCH + x, centre)
+
+
+def build():
+    draw = Drawing("ebecal_array")
+
+    # substrate ties
+    tap_row(draw, TAP_BOTTOM, strap=True)
+    for row in (TAP_MID, TAP_CASC):
+        tap_row(draw, row, strap=False)
+        tap_contacts(draw, row, TIE_X)
+    tap_row(draw, TAP_TOP, strap=False)
+    tap_contacts(draw, TAP_TOP, TOP_TIE_X)
+    draw.rect("met1", SPINE[0], TAP_BOTTOM, SPINE[1], TAP_TOP + TAP_HEIGHT)
+    draw.text("substrate", "vssa", LEFT + 0.3, TAP_BOTTOM + TAP_HEIGHT / 2)
+
+    # stacks
+    for index, kind in enumerate(COLUMNS):
+        draw_column(draw, index, kind)
+
+    # global tracks and their ports
+    for name, (low, high) in TRACK.items():
+        if name in ("src", "casc_low", "casc_high"):
+            continue
+        start = SPINE[0] if name == "vssa_source" else -0.6
+        draw.rect("met2", start, low, RIGHT, high)
+        if name == "vssa_source":
+            draw.via(sum(SPINE) / 2, (low + high) / 2)
+        else:
+            draw.text("met2", name, -0.4, (low + high) / 2)
+    draw.text("met2", "vssa", SPINE[0] + 0.1, TAP_BOTTOM + TAP_HEIGHT / 2)
+    return draw.cell
+
+
+def main():
+    target = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ebecal_array.gds")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(build())
+    library.write_gds(str(target))
+    print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    main()
