@@ -18,7 +18,7 @@ Vbr bus_r bus 0
 
 * bias lines: ideal servos on a replica M1/M2 stand in for the bias generator
 XB1 reps vgate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB2 repd vcas reps 0 sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XB2 repd vcas reps 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
 Iref vdda repd {64*lsb}
 Bgate vgate 0 V = 0.9 + 20*(v(repd) - 0.8)
 Bcas vcas 0 V = 1.2 + 20*({vds1} - v(reps))

@@ -20,55 +20,25 @@ XU14 outp outn bus_u tp14 tn14 tc14 vgate vcas vssa ebecal_unit
 
 * reference, nine unit stacks
 XR1_0 rs0 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1, so the reference is 9 x 64 LSB
-XR2_0 nref vcas rs0 vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ unit M2, so XR1_0 sees a unit M1's drain voltage
+XR2_0 nref vcas rs0 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ unit M2 as drawn, so XR1_0 sees a unit M1's drain voltage
 XR1_1 rs1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1, so the reference is 9 x 64 LSB
-XR2_1 nref vcas rs1 vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ unit M2, so XR1_1 sees a unit M1's drain voltage
+XR2_1 nref vcas rs1 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ unit M2 as drawn, so XR1_1 sees a unit M1's drain voltage
 XR1_2 rs2 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1, so the reference is 9 x 64 LSB
-XR2_2 nref vcas rs2 vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ unit M2, so XR1_2 sees a unit M1's drain voltage
+XR2_2 nref vcas rs2 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ unit M2 as drawn, so XR1_2 sees a unit M1's drain voltage
 XR1_3 rs3 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1, so the reference is 9 x 64 LSB
-XR2_3 nref vcas rs3 vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ unit M2, so XR1_3 sees a unit M1's drain voltage
+XR2_3 nref vcas rs3 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ unit M2 as drawn, so XR1_3 sees a unit M1's drain voltage
 XR1_4 rs4 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1, so the reference is 9 x 64 LSB
-XR2_4 nref vcas rs4 vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ unit M2, so XR1_4 sees a unit M1's drain voltage
+XR2_4 nref vcas rs4 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ unit M2 as drawn, so XR1_4 sees a unit M1's drain voltage
 XR1_5 rs5 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1, so the reference is 9 x 64 LSB
-XR2_5 nref vcas rs5 vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ unit M2, so XR1_5 sees a unit M1's drain voltage
+XR2_5 nref vcas rs5 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ unit M2 as drawn, so XR1_5 sees a unit M1's drain voltage
 XR1_6 rs6 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1, so the reference is 9 x 64 LSB
-XR2_6 nref vcas rs6 vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ unit M2, so XR1_6 sees a unit M1's drain voltage
+XR2_6 nref vcas rs6 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ unit M2 as drawn, so XR1_6 sees a unit M1's drain voltage
 XR1_7 rs7 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1, so the reference is 9 x 64 LSB
-XR2_7 nref vcas rs7 vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ unit M2, so XR1_7 sees a unit M1's drain voltage
+XR2_7 nref vcas rs7 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ unit M2 as drawn, so XR1_7 sees a unit M1's drain voltage
 XR1_8 rs8 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1, so the reference is 9 x 64 LSB
-XR2_8 nref vcas rs8 vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ unit M2, so XR1_8 sees a unit M1's drain voltage
+XR2_8 nref vcas rs8 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ unit M2 as drawn, so XR1_8 sees a unit M1's drain voltage
 
-* dummy ring
-XD0 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD1 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD2 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD3 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD4 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD5 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD6 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD7 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD8 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD9 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD10 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD11 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD12 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD13 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD14 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD15 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD16 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD17 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD18 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD19 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD20 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD21 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD22 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-XD23 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit M1 outline
-
-* wiring estimates
-CWG vgate vssa 150f
-CWC vcas vssa 150f
-CWP outp vssa 80f
-CWN outn vssa 80f
-CWU bus_u vssa 60f
-CWR nref vssa 40f
+* dummy ring: a source outline above and below every stack, and three stacks of source and cascode
+XD1 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=57 $ unit M1 outline, 27 above, 27 below and one in each dummy stack
+XD2 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=24 $ unit M2 outline, eight fingers in each of the three dummy stacks
 .ends ebecal_array

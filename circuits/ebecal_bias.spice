@@ -34,7 +34,7 @@ XRT vdda rf1 vssa sky130_fd_pr__res_high_po w=0.35 l=190 $ 190 kohm across XRF1 
 
 * replica unit
 XM1 src vgate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the unit's M1
-XM2 sense vcas src vssa sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ the unit's M2
+XM2 sense vcas src vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8 $ the unit's M2, in its eight drawn fingers
 
 * tail bias
 XRB vdda vbn vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ 110 kohm, 10 uA at tt, 8 uA at ss_cold
