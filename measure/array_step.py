@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+# Settling of the drawn array's full-scale step
+
+import os
+import sys
+
+import numpy as np
+
+from settle import MeasureError, falling_edges, mean_over, settling_time
+
+COLUMNS = ("time", "clk_pin", "d_pin", "diff", "vgate", "vcas")
+BAND_A = 0.5 * 2 * 4e-3 / 1023     # half an LSB of the differential output current
+
+
+def say(text):
+    print(f"array_step: {text}", flush=True)
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} has {data.shape[0]} rows or values that are not finite")
+    waves = {name: data[:, header.index(name)] for name in COLUMNS}
+    keep = np.concatenate(([True], np.diff(waves["time"]) > 0))
+    return {name: wave[keep] for name, wave in waves.items()}
+
+
+def measure(path):
+    say(f"reading {path}")
+    waves = load(path)
+    time = waves["time"]
+    current = waves["diff"]
+    edges = falling_edges(time, waves["clk_pin"])
+    say(f"{time.size} points, {edges.size} falling clock edges")
+
+    # Find the edges that latch a new data level
+    threshold = 0.5 * (waves["d_pin"].min() + waves["d_pin"].max())
+    latched = np.interp(edges, time, waves["d_pin"]) > threshold
+    steps = [edges[k] for k in range(1, edges.size) if latched[k] != latched[k - 1]]
+    if len(steps) != 2:
+        raise MeasureError(f"expected a step up and a step down, found {len(steps)} steps")
+    ends = steps[1:] + [time[-1]]
+
+    # Settle each step to half an LSB of its final current
+    figures = {}
+    for name, start, stop in zip(("rise", "fall"), steps, ends):
+        final = mean_over(time, current, stop - 1e-9, stop)
+        before = mean_over(time, current, start - 1e-9, start)
+        seconds = settling_time(time, current, start, stop, final, BAND_A)
+        say(f"{name} at {start * 1e9:.3f} ns: {before * 1e3:.4f} to {final * 1e3:.4f} mA, "
+            f"within {BAND_A * 1e6:.3f} uA after {seconds * 1e9:.4f} ns")
+        figures[f"settle_{name}_ns"] = seconds * 1e9
+        if name == "rise":
+            figures["fullscale_ma"] = (final - before) / 2 * 1e3
+    figures["settle_ns"] = max(figures["settle_rise_ns"], figures["settle_fall_ns"])
+    figures["vgate_v"] = float(np.interp(steps[0], time, waves["vgate"]))
+    figures["vcas_v"] = float(np.interp(steps[0], time, waves["vcas"]))
+    return figures
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "array_step.txt")
+    else:
+        print("array_step: error: give a waveform file or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(path)
+    except MeasureError as error:
+        print(f"array_step: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
