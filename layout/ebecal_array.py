@@ -12,11 +12,11 @@ LAYER = {
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "substrate": (64, 59)}
 
-# Columns from left to right, one stack each: U<n> unit, R reference, D dummy.
-# The reference sits at the centre and every third slot out from it, so its centroid is the
-# array's centre. Units follow the switching order outwards in mirrored pairs (8 and 6, 9 and 5,
-# and so on), so a linear gradient cancels after each pair. Unit 7, which switches first, is one
-# slot right of the centre, mirrored by a dummy stack.
+# Stacks from left to right: U<n> unit, R reference, D dummy.
+# The reference takes the centre and every third slot out from it, so its centroid is the
+# array's centre. Units stand in mirrored pairs in the switching order (8 and 6, 9 and 5, and so
+# on), so a linear gradient cancels as each pair completes. Unit 7, which switches first, sits
+# one slot right of the centre, mirrored by a dummy stack.
 COLUMNS = ["D",
            "R", "U0", "U1", "R", "U2", "U3", "R", "U4", "U5", "R", "U6", "D",
            "R",
@@ -24,7 +24,7 @@ COLUMNS = ["D",
            "D"]
 PITCH = 12.0
 
-# Contact and finger rules (um)
+# contact and finger rules (um)
 LICON = 0.17
 LICON_PITCH = 0.34
 MCON = 0.17
@@ -38,7 +38,7 @@ IMPLANT = 0.125
 BAR = 0.33               # poly bar and li1 pad height
 BAR_GAP = 0.3            # diffusion edge to poly bar
 
-# Rows (um, bottom of diffusion or tap)
+# rows (um, bottom of diffusion or tap)
 TAP_BOTTOM = 0.0
 DUMMY_BOTTOM = 1.5
 M1_ROW = 10.5
@@ -52,7 +52,7 @@ TOP = 49.5
 TAP_HEIGHT = 0.53
 W = 8.0                  # every finger is 8 um wide
 
-# Horizontal met2 tracks: (bottom, top)
+# met2 tracks across the array (bottom, top)
 TRACK = {
     "vgate": (M1_ROW - 0.715, M1_ROW - 0.215),
     "vssa_source": (M1_ROW + 0.5, M1_ROW + 1.1),
@@ -65,9 +65,8 @@ TRACK = {
     "outn": (SWITCH_ROW + 3.5, SWITCH_ROW + 4.5),
     "bus_u": (SWITCH_ROW + 5.2, SWITCH_ROW + 6.2),
 }
-TAP_ROWS = [TAP_BOTTOM, TAP_MID, TAP_CASC, TAP_TOP]
 
-# Device x offsets within a column
+# x offsets within a column
 M2_X = 0.5
 M1_X = 5.24              # drain strip on M2's middle source strip
 SWITCH_X = {"p": 1.0, "n": 4.5, "c": 8.0}
@@ -105,7 +104,7 @@ class Drawing:
 
 
 def column_strips(length, size, pitch, edge):
-    """Centres of as many cuts as fit along a strip, centred on it."""
+    """Centres of as many cuts as fit along a strip."""
     count = int((length - 2 * edge - size) / pitch + 1e-9) + 1
     span = (count - 1) * pitch
     start = (length - span) / 2
@@ -113,7 +112,7 @@ def column_strips(length, size, pitch, edge):
 
 
 def mos(draw, x0, y0, length, fingers, metal=True):
-    """Fingers of W along x with vertical gates; returns the strip centres and the gate spans.
+    """Fingers of width W side by side; returns the strip centres and the gate spans.
     Dummies take no met1, so that tracks can pass over them."""
     pitch = length + LICON + 2 * GATE_GAP
     width = 2 * END_DIFF + fingers * length + (fingers - 1) * (LICON + 2 * GATE_GAP)
@@ -146,7 +145,7 @@ def strip_span(y0):
 
 def gate_bar(draw, gates, y0, side, contacts):
     """Poly bar joining the gates below (side -1) or above (side +1) the diffusion, with
-    poly contacts at the given x and an li1 strap over them; returns the bar's centre."""
+    contacts at the given x under an li1 strap; returns the bar's centre."""
     if side < 0:
         centre = y0 - BAR_GAP - BAR / 2
         far = y0 + W + ENDCAP
@@ -168,7 +167,7 @@ def gate_bar(draw, gates, y0, side, contacts):
 
 
 def tap_row(draw, y0, strap):
-    """p-tap across the array with an li1 strap, and a met1 strap when nothing crosses it."""
+    """p-tap across the array on a met2 vssa track; met1 strap only where nothing crosses."""
     centre = y0 + TAP_HEIGHT / 2
     draw.rect("tap", LEFT, y0, RIGHT, y0 + TAP_HEIGHT)
     draw.rect("psdm", LEFT - IMPLANT, y0 - IMPLANT, RIGHT + IMPLANT, y0 + TAP_HEIGHT + IMPLANT)
@@ -187,9 +186,9 @@ def tap_row(draw, y0, strap):
 
 
 def dummy_single(draw, x0, y0, side, reach):
-    """Source-shaped dummy, every terminal tied by li1 to the level `reach`."""
+    """Source-shaped dummy with every terminal tied by li1 down or up to `reach`."""
     strips, gates = mos(draw, x0, y0, 0.25, 1, metal=False)
-    centre = gate_bar(draw, gates, y0, side, [(gates[0][0] + gates[0][1]) / 2])
+    centre = gate_bar(draw, gates, y0, side, [sum(gates[0]) / 2])
     draw.rect("li1", strips[0] - LICON / 2, min(reach, y0 + 0.09),
               strips[-1] + LICON / 2, max(reach, y0 + W - 0.09))
     return centre
@@ -200,20 +199,22 @@ def draw_column(draw, index, kind):
     tap_bottom_centre = TAP_BOTTOM + TAP_HEIGHT / 2
     tap_top_centre = TAP_TOP + TAP_HEIGHT / 2
 
-    # ring rows above and below
+    # draw the dummy rows above and below
     dummy_single(draw, x + M1_X, DUMMY_BOTTOM, -1, tap_bottom_centre - BAR / 2)
     dummy_single(draw, x + M1_X, DUMMY_TOP, +1, tap_top_centre + BAR / 2)
 
-    # source
+    # draw the source
     active = kind != "D"
     m1_strips, m1_gates = mos(draw, x + M1_X, M1_ROW, 0.25, 1, metal=active)
-    m1_gate = gate_bar(draw, m1_gates, M1_ROW, -1, [(m1_gates[0][0] + m1_gates[0][1]) / 2])
+    m1_contact = sum(m1_gates[0]) / 2
+    m1_gate = gate_bar(draw, m1_gates, M1_ROW, -1, [m1_contact])
 
-    # cascode
+    # draw the cascode
     m2_strips, m2_gates = mos(draw, x + M2_X, M2_ROW, 1.0, 8, metal=active)
-    m2_contacts = [(left + right) / 2 for left, right in m2_gates]
+    m2_contacts = [sum(gate) / 2 for gate in m2_gates]
     m2_gate = gate_bar(draw, m2_gates, M2_ROW, -1, m2_contacts)
 
+    # tie a dummy stack to the taps
     if not active:
         draw.rect("li1", m1_strips[0] - LICON / 2, DUMMY_BOTTOM + W - 0.09,
                   m1_strips[-1] + LICON / 2, M1_ROW + W - 0.09)
@@ -221,16 +222,18 @@ def draw_column(draw, index, kind):
                   m2_strips[-1] + LICON / 2, TAP_CASC + TAP_HEIGHT / 2)
         return
 
-    # source terminals: vssa below, drain riser into the cascode's middle source strip
-    draw.square("mcon", (m1_gates[0][0] + m1_gates[0][1]) / 2, m1_gate, MCON)
-    draw.square("met1", (m1_gates[0][0] + m1_gates[0][1]) / 2, m1_gate, 0.35)
-    draw.via((m1_gates[0][0] + m1_gates[0][1]) / 2, m1_gate)
+    # connect the source's gate to vgate and its source strip to vssa
+    draw.square("mcon", m1_contact, m1_gate, MCON)
+    draw.square("met1", m1_contact, m1_gate, 0.35)
+    draw.via(m1_contact, m1_gate)
     draw.via(m1_strips[0], sum(TRACK["vssa_source"]) / 2)
+
+    # run the source's drain up into the cascode's middle source strip
     low, _ = strip_span(M1_ROW)
     _, high = strip_span(M2_ROW)
     draw.rect("met1", m1_strips[1] - STRIP_M1 / 2, low, m1_strips[1] + STRIP_M1 / 2, high)
 
-    # cascode gate and terminals
+    # connect the cascode's gate and join its sources
     for contact in (m2_contacts[1], m2_contacts[6]):
         draw.square("mcon", contact, m2_gate, MCON)
         draw.square("met1", contact, m2_gate, 0.35)
@@ -242,12 +245,13 @@ def draw_column(draw, index, kind):
         draw.via(strip, src_y)
     draw.rect("met2", sources[0] - 0.3, TRACK["src"][0], sources[-1] + 0.3, TRACK["src"][1])
 
+    # join the reference's drains on nref
     if kind == "R":
         for strip in drains:
             draw.via(strip, sum(TRACK["nref"]) / 2)
         return
 
-    # cascode drains up to the switches
+    # take the cascode's drains up to the switches
     casc_low = sum(TRACK["casc_low"]) / 2
     casc_high = sum(TRACK["casc_high"]) / 2
     for strip in drains:
@@ -257,13 +261,13 @@ def draw_column(draw, index, kind):
     draw.via(x + LINK_X, casc_low)
     draw.via(x + LINK_X, casc_high)
 
-    # switches: casc on the even strips, the output on the odd ones
+    # draw the switches, casc on the even strips and the output on the odd ones
     unit = kind[1:]
     first = None
     for side, output in (("p", "outp"), ("n", "outn"), ("c", "bus_u")):
         strips, gates = mos(draw, x + SWITCH_X[side], SWITCH_ROW, 0.15, 3)
         first = strips[0] if first is None else first
-        middle = (gates[1][0] + gates[1][1]) / 2
+        middle = sum(gates[1]) / 2
         centre = gate_bar(draw, gates, SWITCH_ROW, +1, [middle])
         draw.square("mcon", middle, centre, MCON)
         draw.square("met1", middle, centre, 0.35)
@@ -288,7 +292,7 @@ def tap_contacts(draw, y0, xs):
 def build():
     draw = Drawing("ebecal_array")
 
-    # substrate ties
+    # draw the tap rows and the vssa spine
     tap_row(draw, TAP_BOTTOM, strap=True)
     for row in (TAP_MID, TAP_CASC):
         tap_row(draw, row, strap=False)
@@ -298,11 +302,11 @@ def build():
     draw.rect("met1", SPINE[0], TAP_BOTTOM, SPINE[1], TAP_TOP + TAP_HEIGHT)
     draw.text("substrate", "vssa", LEFT + 0.3, TAP_BOTTOM + TAP_HEIGHT / 2)
 
-    # stacks
+    # draw the stacks
     for index, kind in enumerate(COLUMNS):
         draw_column(draw, index, kind)
 
-    # global tracks and their ports
+    # draw the shared tracks and label the ports
     for name, (low, high) in TRACK.items():
         if name in ("src", "casc_low", "casc_high"):
             continue
