@@ -18,6 +18,14 @@ XARRAY outp outn bus_u nref
 XLSBS outp outn bus_r nref vsplit 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda 0 vdda 0 vdda 0 ebecal_lsbs
 XCALDAC outp outn bus_u bus_r 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda 0 0 vdda vgate vcas vdda 0 ebecal_caldac
 
+* wiring estimates between the blocks, as in the current cells
+CWG vgate 0 150f
+CWC vcas 0 150f
+CWP outp 0 80f
+CWN outn 0 80f
+CWU bus_u 0 60f
+CWR nref 0 40f
+
 * output and bus loads
 XRP vdda outp sky130_fd_pr__res_generic_po w=4 l=4.1
 XRN vdda outn sky130_fd_pr__res_generic_po w=4 l=4.1

@@ -167,3 +167,54 @@ cases 8 to 11, and a review of the first cut with ngspice's own cost counts adde
      - The wrapper gives its reset input a falling edge at time zero, so the logic sits in reset while
        rst_n is low, as the level-sensitive reset of the silicon does.
      - converter and linearity testbenches, which start clk_cal four cycles before the release
+
+Layout of the unit array
+------------------------
+
+The array is drawn as one row of 27 stacks (layout/ebecal_array.py, picture in doc/ebecal_array.png).
+Each stack is a 12 um column holding the source (one finger, w=8 l=0.25), the cascode (eight fingers,
+w=8 l=1) and, in a unit, its three switches (three fingers each, w=8 l=0.15). Every column draws its
+source and cascode at the same place, with the same drain riser into the cascode's middle source strip,
+so that every source sees the same wiring. The choices below set how the stacks match.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 44 28
+
+   * - #
+     - Choice
+     - Reason
+     - Checked by
+   * - L1
+     - Reference stacks at the centre slot and every third slot out from it (slots 0, ±3, ±6, ±9
+       and ±12 of the 25 between the end dummies)
+     - The reference's centroid is the array's centre, so a linear gradient moves it as much as the
+       mean unit. Spread over the whole row, it also averages a curved gradient as the units do, which
+       keeps the gradient out of the table's range.
+     - the stack map in the picture; LVS of the drawn array
+   * - L2
+     - Units in mirrored pairs of the switching order: 8 and 6 at ±2, 9 and 5 at ±4, 10 and 4 at ±5,
+       11 and 3 at ±7, 12 and 2 at ±8, 13 and 1 at ±10, 14 and 0 at ±11, with unit 7 at +1
+     - A linear gradient of g per slot cancels each time a pair completes, which leaves g at every
+       odd thermometer code and at most 12 g at an even one. A gradient across the row moves every
+       stack alike, so the single row needs no second dimension.
+     - the stack map in the picture
+   * - L3
+     - A ring of dummies: a source outline above and below every stack, a dummy stack of source and
+       cascode at each end and one at slot -1, mirroring unit 7
+     - Every source and cascode has the same neighbours at the same distance. The dummies' terminals
+       are tied to vssa through li1 only, so tracks can cross them, and LVS drops them as shorted.
+     - DRC and LVS of the drawn array
+   * - L4
+     - Four p-tap rows across the array: below the lower dummies, between the source and cascode rows,
+       between the cascodes and the switches, and above the upper dummies
+     - Every n-diffusion lies within 9.5 um of a tap, inside Magic's latch-up rule (15 um). The rows
+       that tracks cross carry li1 only and reach the vssa met2 tracks between the crossings.
+     - Magic's DRC (drc(full))
+   * - L5
+     - Every finger 8 um wide, written in the schematic as drawn (cascode w=8 m=8 mult=8, switches
+       w=8 m=3 mult=3), with the bias generator's replica cascode written the same way
+     - The kit's models are binned by finger width, so the replica must sit in the bin of the devices
+       it stands for. The source stays one finger of w=8, as before. mult scales the one mismatch
+       draw that m shares to the finger count, as the extraction's separate fingers give.
+     - array_sigma on the extracted array, 20 samples at tt: unit spread 1.82% rms, reference 0.67%

@@ -232,3 +232,9 @@ Second tries from the reset levels
    with outn in reset. On the saved calibrations of tt sample 3 and of the three ss_cold and three
    ff_hot samples the sweeps ran without a fallback, and the six ss_cold and ff_hot samples gave the
    same INL, DNL and trim figures as before, to the last printed digit.
+
+Dummy metal under the gate tracks
+   The first drawing of the array gave every device, dummies too, a met1 strip on each source and
+   drain. The upper dummy row lay under the met1 tracks of the outn switch gates, so LVS found tn0 to
+   tn14 shorted to vssa. Dummies now have no met1 and are tied to the taps through li1, which the
+   tracks cross freely.

@@ -7,7 +7,8 @@ reference by a 7-bit, quarter-LSB calibration DAC. The six binary LSBs are split
 itself, so the MSB steps and the LSB segment share one scale.
 
 The converter is hand-written SPICE on sky130_fd_pr and synthesisable SystemVerilog on sky130_fd_sc_hd.
-Nothing is drawn yet, so every figure below comes from the schematic. The current cells, the bias loop
+The unit array is drawn (see Layout); every other block is a schematic, and a figure below comes from
+the schematic unless it names the extracted array. The current cells, the bias loop
 and the comparator form one assembly (circuits/ebecal_cells.spice), which the core instantiates first,
 so a deck of those cells alone draws the same mismatch as a deck of the whole core.
 
@@ -63,7 +64,8 @@ the splitter returns the other eight ninths to the supply.
 
 ## Results
 
-Every figure comes from the schematic (no layout exists yet), from the CI run of commit 9dde036 (which
+Every figure in this table comes from the schematic, before the array was drawn, except where it names the
+extracted array. They come from the CI run of commit 9dde036 (which
 gave the same figures as that of commit 6db16f2, and those of tt sample 3 besides) or from
 `signoff sim signoff/ebecal.toml BENCH --corner C` on the same circuits, nominal devices unless a sample
 is named. Rows that are not met,
@@ -75,8 +77,9 @@ and parts not built yet, are listed in signoff/pending.
 | cal_cycles | ≤ 256 | 228.8 | 228.8 | 228.8 | converter |
 | power (ngspice supplies plus OpenSTA logic) | ≤ 25 mW | 14.43 (12.91 + 1.52) | | | converter |
 | inl_after, dnl_after, trim_codes (worst of three samples) | ≤ 1.0, 0.5 LSB; ≤ 1 code | 0.444, 0.287, 0.439 | 0.360, 0.349, 0.466 | 0.632, 0.280, 0.431 | linearity |
-| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.40 ns | 1.66 ns | 1.26 ns | settle |
-| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.85 | 2.80 to 2.85 over the corners | | settle |
+| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.40 ns (extracted array 1.351) | 1.66 ns | 1.26 ns | settle |
+| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.85 (extracted array 2.694) | 2.80 to 2.85 over the corners | | settle |
+| settle_array: the drawn array alone, full-scale step | ≤ 3 ns | 1.267 ns | 1.539 ns | 1.118 ns | array_step (extracted array) |
 | phase_margin of the bias loop | ≥ 50° | 81.4° | 85.0° | 78.8° | opamp |
 | startup: vgate within 1% after the ramp | ≤ 5 µs | 1.09 µs | 1.47 µs | 0.82 µs | startup |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
@@ -152,6 +155,48 @@ sweep deck of commit e572845 (0.444, 0.287 and 0.439), so the changes to the DC 
 none of its figures; its calibration, and so its trim codes, did not change.
 
 
+## Layout
+
+The unit array (ebecal_array) is the only block drawn so far. layout/ebecal_array.py draws it with gdstk
+into build/gds/ebecal_array.gds (`make layout`; the GDS is built and never committed). It is one row of
+27 stacks, the 15 units, the nine reference stacks and three dummy stacks, between rows of dummy sources
+and four p-tap rows, 326.8 by 49.6 µm or 16,215 µm² (ebecal_array.area_um2). The reference's centroid is
+the array's centre, and the units stand in mirrored pairs of the switching order. doc/ebecal_array.png
+maps the stacks (`make layout-picture`), and doc/design_review.rst, "Layout of the unit array", gives
+the matching choices. Every finger is 8 µm wide and the schematic is written as the fingers are drawn
+(the cascode as w=8 m=8 mult=8, each switch as w=8 m=3 mult=3), with the bias generator's replica
+cascode in the same fingers. The estimated wire loads between the blocks moved from the array to the
+current cells and to the opamp and startup testbenches.
+
+![Unit array](doc/ebecal_array.png)
+
+`signoff run signoff/ebecal_array.toml` signs off the drawn array alone. Its row settle_array steps
+all 15 units through 15 real drivers, their clock generator and pin buffers into 50 Ω and 1 pF per
+output, with vgate and vcas from the bias generator and its op-amp (benches/array_step.sp). Its run at
+commit b145a6d ended SIGNOFF PASS:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout and Magic (drc(full)) | no violation |
+| LVS | 95 devices and 52 ports match |
+| Extraction (capacitance only) | 1,069 fF of wiring |
+| settle_array at tt, ss_cold, ff_hot | 1.267, 1.539, 1.118 ns (≤ 3 ns); full scale 3.745, 3.744, 3.745 mA per output |
+| Fault reference_source_open (the reference's source vias left out) | caught by LVS |
+
+`make array-sigma` draws 20 mismatch samples of the extracted array at tt and steps each unit alone
+onto bus_u against the reference (benches/array_sigma.sp). It gave a unit current sigma of 1.82% and
+a reference sigma of 0.67%. The schematic's writing with m and mult gave 1.76% and 0.76% on the same
+20 samples (with `--schematic`).
+
+The models configuration now simulates the extracted array wherever a testbench instantiates
+ebecal_array. On it, `signoff sim signoff/ebecal.toml settle --corner tt` at commit a1ceb2d gave
+settle_ns 1.351 ns and glitch_pvs 2.694 pV·s, against 1.40 ns and 2.85 pV·s from the schematic, and
+the opamp and startup testbenches at tt gave 81.2° and 1.12 µs. The converter and linearity
+testbenches and the settle testbench at ss_cold and ff_hot have not been run on the extracted array,
+so their figures above are still the schematic's (settle_extracted in signoff/pending). The extracted
+array holds 432 MOSFETs against the schematic's 95 instances, each finger with its own mismatch draw,
+so those runs will cost more device evaluations and draw different samples than the figures above.
+
 ## Using it
 
 The project needs `signoff`, the sign-off tool installed on the project's machines, besides ngspice 45 with
@@ -164,9 +209,12 @@ pending list.
 | `make converter` | installs the Python packages, builds the logic, runs the whole converter at typical, prints its figures and plots the output to doc/converter_tt.png |
 | `make test` | installs the Python packages, builds the logic and runs the tests of the measurement code (pytest) |
 | `make converter-clocked` | runs the converter with clk_dac running through reset and calibration, at tt on two mismatch samples, and prints the sine error, cal_cycles and the trim codes |
-| `make signoff` | runs every check |
+| `make layout` | draws the unit array into build/gds/ebecal_array.gds |
+| `make layout-picture` | draws doc/ebecal_array.png from that GDS |
+| `make array-sigma` | runs 20 mismatch samples of the extracted array at tt and prints the unit and reference sigma |
+| `make signoff` | runs every check of signoff/ebecal.toml |
 
-`.ci/run` does what CI does: it builds everything, runs `make test`, then `signoff run` on every
+`.ci/run` does what CI does: it builds the logic and the array's GDS, runs `make test`, then `signoff run` on every
 configuration in signoff/.
 
 The gm/ID, current-density, ft, gds, Vdsat, mismatch and inverter-delay tables in tables/ are generated by
@@ -208,6 +256,9 @@ run of commit 9dde036.
 | linearity calibration, nine samples | 91,388 to 105,531 | 21,798 to 23,749 | 18.8 to 21.5 min | ss_cold the dearest |
 | linearity DC sweeps, nine samples | 36,819 to 47,814 | 4,879 steps | 133 to 237 s | five analyses, no fallback |
 | settle, tt | 30,028 | 8,446 | 4 min | |
+| settle, tt, extracted array | 29,658 | 8,406 | 4.3 min | commit a1ceb2d, about twelve simulations sharing the 8 cores |
+| array_step, tt, ss_cold, ff_hot | 16,530, 17,340, 15,388 | 4,718, 4,739, 4,556 | 62, 61, 67 s | extracted array |
+| array_sigma, one sample | 1,288 | | 2 s | 16 operating points, nominal devices |
 | clock, tt | 12,740 | 4,141 | 6 s | |
 | comparator, tt | 27,949 | 10,201 | 9 s | |
 | startup, tt | 3,305 | 1,515 | 2 s | |
