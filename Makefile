@@ -5,7 +5,7 @@ RTL := rtl/ebecal_pkg.sv rtl/ebecal_ctrl.sv rtl/ebecal_datapath.sv rtl/ebecal_lo
 CONFIG := signoff/ebecal.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps logic layout tables code test converter converter-clocked signoff clean
+.PHONY: all deps logic layout layout-picture array-sigma tables code test converter converter-clocked signoff clean
 
 all: logic
 
@@ -33,6 +33,23 @@ layout: deps build/gds/ebecal_array.gds
 
 build/gds/ebecal_array.gds: layout/ebecal_array.py
 	$(PYTHON) layout/ebecal_array.py $@
+
+# picture of the drawn array with its stack map, committed with its generator
+layout-picture: layout
+	$(PYTHON) layout/plot_array.py build/gds/ebecal_array.gds doc/ebecal_array.png
+
+# mismatch of the drawn array at tt: each unit against the reference over 20 samples
+# signoff draws mismatch only for a row with samples, so a configuration made here adds one as a
+# stretch row.
+SIGMA := build/array_sigma.toml
+array-sigma: layout
+	printf '%s\n' 'include = "signoff/ebecal_array.toml"' '' \
+	  '[[bench]]' 'name = "array_sigma"' 'deck = "benches/array_sigma.sp"' '' \
+	  '[[spec]]' 'name = "unit_spread"' 'about = "Spread of the 15 drawn units in one draw"' \
+	  'figure = "array_sigma.unit_spread_pct"' 'max = 100' 'unit = "%"' 'stretch = true' \
+	  'samples = 20' 'corners = ["tt"]' 'reason = "a mismatch check outside CI"' > $(SIGMA)
+	signoff sim $(SIGMA) array_sigma --corner tt -j 2
+	$(PYTHON) measure/array_sigma.py build/signoff/array_sigma.sim.array_sigma/spec/array_sigma
 
 # generated tables and stimulus, committed with their generators
 tables:
