@@ -215,6 +215,8 @@ so that every source sees the same wiring. The choices below set how the stacks 
      - Every finger 8 um wide, written in the schematic as drawn (cascode w=8 m=8 mult=8, switches
        w=8 m=3 mult=3), with the bias generator's replica cascode written the same way
      - The kit's models are binned by finger width, so the replica must sit in the bin of the devices
-       it stands for. The source stays one finger of w=8, as before. mult scales the one mismatch
-       draw that m shares to the finger count, as the extraction's separate fingers give.
+       it stands for. The source stays one finger of w=8, as before (in ngspice operating points of
+       single devices at tt and the array's bias, two fingers of w=4 carry 6.5% less). At equal bias
+       w=8 m=8 and w=64 nf=8 carry the same current, 1.2% below one w=64 device, and LVS accepts both; m is used, as in the splitter, because mult then scales the
+       one mismatch draw that m shares to the finger count, as the extraction's separate fingers give.
      - array_sigma on the extracted array, 20 samples at tt: unit spread 1.82% rms, reference 0.67%
