@@ -185,13 +185,13 @@ commit b145a6d ended SIGNOFF PASS:
 
 `make array-sigma` draws 20 mismatch samples of the extracted array at tt and steps each unit alone
 onto bus_u against the reference (benches/array_sigma.sp). It gave a unit current sigma of 1.82% and
-a reference sigma of 0.67%. The schematic's writing with m and mult gave 1.76% and 0.76% on the same
-20 samples (with `--schematic`).
+a reference sigma of 0.67%. The schematic's writing with m and mult gave 1.76% and 0.76% over 20
+samples of the schematic (`--schematic`).
 
 The models configuration now simulates the extracted array wherever a testbench instantiates
 ebecal_array. On it, `signoff sim signoff/ebecal.toml settle --corner tt` at commit a1ceb2d gave
 settle_ns 1.351 ns and glitch_pvs 2.694 pV·s, against 1.40 ns and 2.85 pV·s from the schematic, and
-the opamp and startup testbenches at tt gave 81.2° and 1.12 µs. The converter and linearity
+the opamp and startup testbenches at tt (commit 06c67c0) gave 81.2° and 1.12 µs. The converter and linearity
 testbenches and the settle testbench at ss_cold and ff_hot have not been run on the extracted array,
 so their figures above are still the schematic's (settle_extracted in signoff/pending). The extracted
 array holds 432 MOSFETs against the schematic's 95 instances, each finger with its own mismatch draw,
