@@ -5,7 +5,8 @@ RTL := rtl/ebecal_pkg.sv rtl/ebecal_ctrl.sv rtl/ebecal_datapath.sv rtl/ebecal_lo
 CONFIG := signoff/ebecal.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps logic tables code test converter converter-clocked crossings drift signoff clean
+.PHONY: all deps logic layout layout-picture array-sigma tables code test converter converter-clocked crossings drift \
+        signoff clean
 
 all: logic
 
@@ -27,6 +28,29 @@ build/logic/ebecal_cosim.vvp: $(RTL) benches/cosim/ebecal_cosim.sv
 build/logic/ebecal_logic.v: $(RTL) flow/synth.tcl
 	mkdir -p $(@D)
 	OUT=$@ TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl
+
+# drawn unit array
+layout: deps build/gds/ebecal_array.gds
+
+build/gds/ebecal_array.gds: layout/ebecal_array.py
+	$(PYTHON) layout/ebecal_array.py $@
+
+# picture of the drawn array with its stack map, committed with its generator
+layout-picture: layout
+	$(PYTHON) layout/plot_array.py build/gds/ebecal_array.gds doc/ebecal_array.png
+
+# mismatch of the drawn array at tt: each unit against the reference over 20 samples
+# signoff draws mismatch only for a row with samples, so a configuration made here adds one as a
+# stretch row.
+SIGMA := build/array_sigma.toml
+array-sigma: layout
+	printf '%s\n' 'include = "signoff/ebecal_array.toml"' '' \
+	  '[[bench]]' 'name = "array_sigma"' 'deck = "benches/array_sigma.sp"' '' \
+	  '[[spec]]' 'name = "unit_spread"' 'about = "Spread of the 15 drawn units in one draw"' \
+	  'figure = "array_sigma.unit_spread_pct"' 'max = 100' 'unit = "%"' 'stretch = true' \
+	  'samples = 20' 'corners = ["tt"]' 'reason = "a mismatch check outside CI"' > $(SIGMA)
+	signoff sim $(SIGMA) array_sigma --corner tt -j 2
+	$(PYTHON) measure/array_sigma.py build/signoff/array_sigma.sim.array_sigma/spec/array_sigma
 
 # generated tables and stimulus, committed with their generators
 tables:
@@ -99,7 +123,7 @@ drift: deps logic
 	  echo "== $$log"; grep -E '^(inl|dnl|worst_carry|drift_sweep_temp|cal_cycles)' $$log; done; \
 	test $$hot$$cold = 00
 
-signoff: logic
+signoff: logic layout
 	signoff run -j $(JOBS) $(CONFIG)
 
 clean:

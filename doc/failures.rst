@@ -260,3 +260,9 @@ Bias op-amp input pair in triode with low resistors
    0.45 V or more above the tail at every corner and crossing, with 72 to 80 dB of loop gain and 68 to
    80 degrees of phase margin. The loop_gain and regulation rows hold it at the temperature and
    supply ends of every corner.
+
+Dummy metal under the gate tracks
+   The first drawing of the array gave every device, dummies too, a met1 strip on each source and
+   drain. The upper dummy row lay under the met1 tracks of the outn switch gates, so LVS found tn0 to
+   tn14 shorted to vssa. Dummies now have no met1 and are tied to the taps through li1, which the
+   tracks cross freely.
