@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the specification and
 working concrete cases through it. Each finding below names the case that fails, how bad it is,
 what was changed, and the testbench row or run that covers it. A second review of the plan added
-cases 8 to 11, and a review of the first cut with ngspice's own cost counts added cases 12 to 20.
+cases 8 to 11, a review of the first cut with ngspice's own cost counts added cases 12 to 20, and a
+review of the corners that CI does not run added cases 21 to 23.
 
 .. list-table::
    :header-rows: 1
@@ -168,6 +169,31 @@ cases 8 to 11, and a review of the first cut with ngspice's own cost counts adde
      - The wrapper gives its reset input a falling edge at time zero, so the logic sits in reset while
        rst_n is low, as the level-sensitive reset of the silicon does.
      - converter and linearity testbenches, which start clk_cal four cycles before the release
+   * - 21
+     - At ss, 85 C and 1.71 V with high resistors the splitter legs had 30 mV of saturation margin and
+       the reference's sources were in triode, because resistor drops placed M1's drain and nref. With
+       the leg drains 13 mV lower on bus_r in calibration, the compared share fell 0.28 LSB below its
+       value in conversion (nominal devices), and dnl_after reached 0.523 LSB on a locked sample there.
+     - high
+     - A follower of vgate places M1's drain 67 mV or more above its saturation voltage. The legs are
+       w=5 l=4 (saturation voltage 0.18 V at 85 C, about 0.9% share sigma), and the leg switches are
+       low-threshold devices, which lift the leg drains by about 90 mV.
+     - carry_gap row at the temperature and supply ends of every corner (0.068 LSB or less); the
+       linearity testbench at ss, 85 C, 1.71 V with high and low resistors (doc/crossings.rst)
+   * - 22
+     - At ss, -40 C and 1.71 V with low resistors the op-amp's input pair ran 30 mV into triode, the
+       loop gain fell to 48 dB, sense sat 17.9 mV from iref and the unit current was 3.5% low. Phase
+       margin and start-up still passed.
+     - medium
+     - The mirror and second-stage pfets are low-threshold devices at l=0.75, so out1 sits 0.45 V or
+       more above the tail.
+     - loop_gain and regulation rows at the temperature and supply ends of every corner (72 dB or
+       more, 0.65 mV or less); opamp testbench at every crossing
+   * - 23
+     - A sizing deck with ideal servos in place of the bias generator was named as a covering run.
+     - low
+     - The deck is removed. Row 10 is covered by the carry testbench, which runs the real bias loop.
+     - carry_gap row
 
 Layout of the unit array
 ------------------------
