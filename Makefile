@@ -64,7 +64,7 @@ test: deps logic
 
 # whole converter at typical: figures and a plot of the output
 # The plot is drawn even when a figure misses its limit, and the target then fails with signoff's status.
-converter: deps logic
+converter: deps logic layout
 	signoff sim $(CONFIG) converter --corner tt; status=$$?; \
 	$(PYTHON) measure/plot_converter.py build/signoff/ebecal.sim.converter/spec/converter/tt doc/converter_tt.png \
 	&& exit $$status
@@ -73,7 +73,7 @@ converter: deps logic
 # signoff draws mismatch only for a row with two or more samples, so a configuration made here adds
 # that row as a stretch row, and the deck's clock start is moved by --at.
 CLOCKED := build/converter_clocked.toml
-converter-clocked: deps logic
+converter-clocked: deps logic layout
 	printf '%s\n' 'include = "$(CONFIG)"' '' \
 	  '[[bench]]' 'name = "converter_clocked"' 'deck = "benches/converter.sp"' \
 	  'post = "python3 measure/converter.py"' 'minutes = 240' '' \
@@ -89,7 +89,7 @@ converter-clocked: deps logic
 # corner and with the two supplies apart; the figures go into doc/crossings.rst
 CROSSINGS := crossings/ebecal_crossings.toml
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_rhigh,ss_hot_rlow,ss_cold_rlow,ff_hot_rhigh,vdda_high,vddd_high
-crossings: deps logic
+crossings: deps logic layout
 	signoff sim $(CROSSINGS) opamp startup settle comparator carry --corner $(CROSSING_CORNERS) -j $(JOBS) \
 	  --out build/signoff/crossings_short; short=$$?; \
 	signoff sim $(CROSSINGS) linearity --corner ss_hot_rhigh,ss_hot_rlow -j $(JOBS) \
@@ -104,12 +104,16 @@ crossings: deps logic
 DRIFT := build/drift.toml
 CELLS := ["ebecal_array", "ebecal_lsbs", "ebecal_caldac", "ebecal_bias", "ebecal_opamp", "ebecal_driver", \
           "ebecal_clock", "ebecal_comparator"]
-drift: deps logic
+# The sweep at -40 C starts from the reset levels of the same sample's calibration at -40 C, which
+# the first half of the target makes; from the levels at 85 C it fell back to gmin stepping.
+DRIFT_LEVELS := build/signoff/drift_hot/spec/drift_hot/tt_temp_-40.0_sample_{sample}/calibration.log
+drift: deps logic layout
 	mkdir -p build
 	printf '%s\n' 'include = "$(CONFIG)"' '' \
 	  '[[bench]]' 'name = "drift_hot"' 'command = "python3 measure/linearity_bench.py --sweep-temp 85"' \
 	  'cell = $(CELLS)' 'minutes = 60' '' \
-	  '[[bench]]' 'name = "drift_cold"' 'command = "python3 measure/linearity_bench.py --sweep-temp -40"' \
+	  '[[bench]]' 'name = "drift_cold"' \
+	  'command = "python3 measure/linearity_bench.py --sweep-temp -40 --sweep-levels $(DRIFT_LEVELS)"' \
 	  'cell = $(CELLS)' 'minutes = 60' '' \
 	  '[[spec]]' 'name = "drift_hot_inl"' 'about = "Calibrated at -40 C, swept at 85 C: peak INL after calibration"' \
 	  'figure = "drift_hot.inl_after_drift_lsb"' 'max = 1.0' 'unit = "LSB"' 'stretch = true' \

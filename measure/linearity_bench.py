@@ -227,6 +227,24 @@ def header_at(folder, temperature):
     return path
 
 
+def levels_at(log, temperature):
+    """Reset levels of the same draw at the sweep temperature, from another calibration run's log.
+
+    The run's header must hold the same seed as this run's and the sweep temperature, so that the
+    levels belong to this sample."""
+    log = Path(log)
+    other = log.parent / "header.spice"
+    if not log.is_file() or not other.is_file():
+        raise MeasurementError(f"{log}: no calibration log with its header.spice beside it")
+    seed = re.findall(r"(?m)^\.option\s+seed=(\d+)", Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    if not seed or re.findall(r"(?m)^\.option\s+seed=(\d+)", other.read_text()) != seed:
+        raise MeasurementError(f"{other}: another seed than this run's {seed}, so another draw")
+    if re.findall(r"(?m)^\.temp\s+(\S+)\s*$", other.read_text()) != [f"{temperature:g}"]:
+        raise MeasurementError(f"{other}: not at {temperature:g} C")
+    text = log.read_text(errors="replace")
+    return {name: value(text, f"ns_{name}") for name in START}
+
+
 def drift_sweep(folder, temperature, params, table, width, lows, init):
     """INL and DNL with the table of this calibration, swept at another temperature."""
     drift = folder / "drift"
@@ -257,6 +275,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep-temp", type=float,
                         help="sweep once more at this temperature, with the table calibrated at the corner's")
+    parser.add_argument("--sweep-levels",
+                        help="calibration log of the same sample at the sweep temperature, whose reset levels "
+                             "start that sweep; {sample} stands for this run's sample number")
     arguments = parser.parse_args()
     folder = environment()
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
@@ -342,6 +363,12 @@ def main():
 
     # sweep at the other temperature end, for the recalibration rule
     if arguments.sweep_temp is not None:
+        if arguments.sweep_levels:
+            sample = re.search(r"_sample_(\d+)$", folder.name)
+            if not sample:
+                raise MeasurementError(f"{folder}: no sample number in the run folder's name")
+            levels = levels_at(arguments.sweep_levels.format(sample=sample[1]), arguments.sweep_temp)
+            params = params[:-1] + [".param " + " ".join(f"ns_{name}={level:.6g}" for name, level in levels.items())]
         drift_sweep(folder, arguments.sweep_temp, params, table, width, lows, init)
 
 

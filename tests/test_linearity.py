@@ -407,3 +407,37 @@ def test_header_without_exactly_one_temperature_fails(tmp_path, monkeypatch, tex
     monkeypatch.setenv("SIGNOFF_HEADER", str(given))
     with pytest.raises(MeasurementError):
         bench.header_at(tmp_path, 85)
+
+
+def write_run(folder, seed, temperature, shift=0.0):
+    folder.mkdir()
+    (folder / "header.spice").write_text(f".option seed={seed} klu\n.temp {temperature}\n")
+    (folder / "calibration.log").write_text("".join(f"ns_{name} = {0.5 + shift + index / 100:.4e}\n"
+                                                    for index, name in enumerate(bench.START)))
+    return folder / "calibration.log"
+
+
+def test_levels_at_the_sweep_temperature_come_from_the_same_seed(tmp_path, monkeypatch):
+    ours = tmp_path / "ours.spice"
+    ours.write_text(".option seed=2 klu\n.temp 85\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(ours))
+    levels = bench.levels_at(write_run(tmp_path / "cold", 2, -40), -40)
+    assert levels["vgate"] == pytest.approx(0.5)
+    assert levels["preb"] == pytest.approx(0.5 + (len(bench.START) - 1) / 100)
+
+
+@pytest.mark.parametrize("seed, temperature", [(3, -40), (2, 85), (2, 27)])
+def test_levels_of_another_draw_or_temperature_fail(tmp_path, monkeypatch, seed, temperature):
+    ours = tmp_path / "ours.spice"
+    ours.write_text(".option seed=2 klu\n.temp 85\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(ours))
+    with pytest.raises(MeasurementError):
+        bench.levels_at(write_run(tmp_path / "other", seed, temperature), -40)
+
+
+def test_levels_from_a_missing_log_fail(tmp_path, monkeypatch):
+    ours = tmp_path / "ours.spice"
+    ours.write_text(".option seed=2 klu\n.temp 85\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(ours))
+    with pytest.raises(MeasurementError):
+        bench.levels_at(tmp_path / "nowhere" / "calibration.log", -40)
