@@ -239,7 +239,12 @@ def levels_at(log, temperature):
     seed = re.findall(r"(?m)^\.option\s+seed=(\d+)", Path(os.environ["SIGNOFF_HEADER"]).read_text())
     if not seed or re.findall(r"(?m)^\.option\s+seed=(\d+)", other.read_text()) != seed:
         raise MeasurementError(f"{other}: another seed than this run's {seed}, so another draw")
-    if re.findall(r"(?m)^\.temp\s+(\S+)\s*$", other.read_text()) != [f"{temperature:g}"]:
+    temperatures = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", other.read_text())
+    try:
+        same = len(temperatures) == 1 and float(temperatures[0]) == temperature
+    except ValueError:
+        same = False
+    if not same:
         raise MeasurementError(f"{other}: not at {temperature:g} C")
     text = log.read_text(errors="replace")
     return {name: value(text, f"ns_{name}") for name in START}

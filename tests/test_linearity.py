@@ -421,12 +421,12 @@ def test_levels_at_the_sweep_temperature_come_from_the_same_seed(tmp_path, monke
     ours = tmp_path / "ours.spice"
     ours.write_text(".option seed=2 klu\n.temp 85\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(ours))
-    levels = bench.levels_at(write_run(tmp_path / "cold", 2, -40), -40)
+    levels = bench.levels_at(write_run(tmp_path / "cold", 2, "-40.0"), -40)
     assert levels["vgate"] == pytest.approx(0.5)
     assert levels["preb"] == pytest.approx(0.5 + (len(bench.START) - 1) / 100)
 
 
-@pytest.mark.parametrize("seed, temperature", [(3, -40), (2, 85), (2, 27)])
+@pytest.mark.parametrize("seed, temperature", [(3, -40), (2, 85), (2, 27), (2, "cold")])
 def test_levels_of_another_draw_or_temperature_fail(tmp_path, monkeypatch, seed, temperature):
     ours = tmp_path / "ours.spice"
     ours.write_text(".option seed=2 klu\n.temp 85\n")
