@@ -2,7 +2,7 @@
 .subckt ebecal_core vdda vssa vddd vssd outp outn iref clk_dac clk_cal rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 clk_dac_i clk_cal_i rst_n_i code0_i code1_i code2_i code3_i code4_i code5_i code6_i code7_i code8_i code9_i cmp therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 calc0 calc1 calc2 calc3 calc4 calc5 calc6 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 ref_on swap cal_mode cal_route done_in error_in cal_done cal_error
 
 * current cells, bias loop and comparator, first so that their mismatch draws lead
-Xcells outp outn iref tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 lp0 lp1 lp2 lp3 lp4 lp5 ln0 ln1 ln2 ln3 ln4 ln5 dp dn d_ref_on cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 d_route d_routeb d_swap clk_cmp cmp vdda vssa ebecal_cells
+Xcells outp outn iref tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 lp0 lp1 lp2 lp3 lp4 lp5 ln0 ln1 ln2 ln3 ln4 ln5 vssa dn d_ref_on cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 d_route d_routeb d_swap clk_cmp cmp vdda vssa ebecal_cells
 
 * pin input buffers, whose outputs also feed the logic
 Xpin_clk_dac clk_dac vssd vssd vddd vddd clk_dac_i sky130_fd_sc_hd__clkbuf_4 $ drives the logic's clock input and the driver clock gate
@@ -65,7 +65,7 @@ Xbuf_sel11 sel11 vssa vssa vdda vdda d_sel11 sky130_fd_sc_hd__buf_4 $ a driver f
 Xbuf_sel12 sel12 vssa vssa vdda vdda d_sel12 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
 Xbuf_sel13 sel13 vssa vssa vdda vdda d_sel13 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
 Xbuf_sel14 sel14 vssa vssa vdda vdda d_sel14 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_ref_on ref_on vssa vssa vdda vdda d_ref_on sky130_fd_sc_hd__buf_8 $ seven driver force inputs and the 115 fF bus switches of the legs
+Xbuf_ref_on ref_on vssa vssa vdda vdda d_ref_on sky130_fd_sc_hd__buf_8 $ six driver force inputs, the dump leg and the 115 fF bus switches of the legs
 Xbuf_swap swap vssa vssa vdda vdda d_swap sky130_fd_sc_hd__buf_2 $ the comparator crossbar
 Xbuf_cal_mode cal_mode vssa vssa vdda vdda d_cal sky130_fd_sc_hd__buf_8 $ 28 driver bypass inputs and the clock gate
 Xbuf_route cal_route vssa vssa vdda vdda d_route sky130_fd_sc_hd__buf_2 $ the calibration DAC's bus route, 42 fF
@@ -97,24 +97,56 @@ Xdrv_u12 d_therm12 d_sel12 master_open master_hold slave_open slave_hold tp12 tn
 Xdrv_u13 d_therm13 d_sel13 master_open master_hold slave_open slave_hold tp13 tn13 vdda vssa ebecal_driver
 Xdrv_u14 d_therm14 d_sel14 master_open master_hold slave_open slave_hold tp14 tn14 vdda vssa ebecal_driver
 
-* splitter leg drivers; the dump leg is held on outn
-* Lighter switch loads get wider dummy gates, so every copy's clock-to-switch delay matches a unit's.
-Xdrv_l0 d_lsb0 d_ref_on master_open master_hold slave_open slave_hold lp0 ln0 vdda vssa ebecal_driver dummy_w=6.25
-Xdrv_l1 d_lsb1 d_ref_on master_open master_hold slave_open slave_hold lp1 ln1 vdda vssa ebecal_driver dummy_w=6.1
-Xdrv_l2 d_lsb2 d_ref_on master_open master_hold slave_open slave_hold lp2 ln2 vdda vssa ebecal_driver dummy_w=5.7
-Xdrv_l3 d_lsb3 d_ref_on master_open master_hold slave_open slave_hold lp3 ln3 vdda vssa ebecal_driver dummy_w=4.9
-Xdrv_l4 d_lsb4 d_ref_on master_open master_hold slave_open slave_hold lp4 ln4 vdda vssa ebecal_driver dummy_w=3.3
+* splitter leg drivers
+Xdrv_l0 d_lsb0 d_ref_on master_open master_hold slave_open slave_hold lp0 ln0 vdda vssa ebecal_driver
+Xdrv_l1 d_lsb1 d_ref_on master_open master_hold slave_open slave_hold lp1 ln1 vdda vssa ebecal_driver
+Xdrv_l2 d_lsb2 d_ref_on master_open master_hold slave_open slave_hold lp2 ln2 vdda vssa ebecal_driver
+Xdrv_l3 d_lsb3 d_ref_on master_open master_hold slave_open slave_hold lp3 ln3 vdda vssa ebecal_driver
+Xdrv_l4 d_lsb4 d_ref_on master_open master_hold slave_open slave_hold lp4 ln4 vdda vssa ebecal_driver
 Xdrv_l5 d_lsb5 d_ref_on master_open master_hold slave_open slave_hold lp5 ln5 vdda vssa ebecal_driver
-Xdrv_dump vssa d_ref_on master_open master_hold slave_open slave_hold dp dn vdda vssa ebecal_driver dummy_w=6.25
+
+* dump leg, held on outn
+* It never switches with the clock, so it needs no driver. Its outp switch is held off, and ref_on moves it
+* off outn as slowly as a driver's force-off device would, while the reference is on the bus.
+XMdump_on dn d_ref_on vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a driver's two 12 um pull-up pfets in series
+XMdump_off dn d_ref_on vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a driver's force-off device
 
 * calibration DAC drivers
-Xdrv_c0 d_calc0 vssa master_open master_hold slave_open slave_hold cp0 cn0 vdda vssa ebecal_driver dummy_w=6.35
-Xdrv_c1 d_calc1 vssa master_open master_hold slave_open slave_hold cp1 cn1 vdda vssa ebecal_driver dummy_w=6.35
-Xdrv_c2 d_calc2 vssa master_open master_hold slave_open slave_hold cp2 cn2 vdda vssa ebecal_driver dummy_w=6.35
-Xdrv_c3 d_calc3 vssa master_open master_hold slave_open slave_hold cp3 cn3 vdda vssa ebecal_driver dummy_w=6.25
-Xdrv_c4 d_calc4 vssa master_open master_hold slave_open slave_hold cp4 cn4 vdda vssa ebecal_driver dummy_w=6.1
-Xdrv_c5 d_calc5 vssa master_open master_hold slave_open slave_hold cp5 cn5 vdda vssa ebecal_driver dummy_w=5.65
-Xdrv_c6 d_calc6 vssa master_open master_hold slave_open slave_hold cp6 cn6 vdda vssa ebecal_driver dummy_w=4.95
+Xdrv_c0 d_calc0 vssa master_open master_hold slave_open slave_hold cp0 cn0 vdda vssa ebecal_driver
+Xdrv_c1 d_calc1 vssa master_open master_hold slave_open slave_hold cp1 cn1 vdda vssa ebecal_driver
+Xdrv_c2 d_calc2 vssa master_open master_hold slave_open slave_hold cp2 cn2 vdda vssa ebecal_driver
+Xdrv_c3 d_calc3 vssa master_open master_hold slave_open slave_hold cp3 cn3 vdda vssa ebecal_driver
+Xdrv_c4 d_calc4 vssa master_open master_hold slave_open slave_hold cp4 cn4 vdda vssa ebecal_driver
+Xdrv_c5 d_calc5 vssa master_open master_hold slave_open slave_hold cp5 cn5 vdda vssa ebecal_driver
+Xdrv_c6 d_calc6 vssa master_open master_hold slave_open slave_hold cp6 cn6 vdda vssa ebecal_driver
+
+* dummy gates of the lighter copies
+* A unit's switch gates set the drivers' delay. Every other copy but leg 5's gets a dummy gate on each output,
+* at 4.5 ps a um, so that its clock-to-switch delay matches a unit's.
+XMD_l0p vssa lp0 vssa vssa sky130_fd_pr__nfet_01v8 w=5.83 l=0.5 ad=1.691 as=1.691 pd=12.24 ps=12.24 $ matches the delay of leg 0 to a unit's
+XMD_l0n vssa ln0 vssa vssa sky130_fd_pr__nfet_01v8 w=5.83 l=0.5 ad=1.691 as=1.691 pd=12.24 ps=12.24 $ same as the other output
+XMD_l1p vssa lp1 vssa vssa sky130_fd_pr__nfet_01v8 w=5.68 l=0.5 ad=1.647 as=1.647 pd=11.94 ps=11.94 $ matches the delay of leg 1 to a unit's
+XMD_l1n vssa ln1 vssa vssa sky130_fd_pr__nfet_01v8 w=5.68 l=0.5 ad=1.647 as=1.647 pd=11.94 ps=11.94 $ same as the other output
+XMD_l2p vssa lp2 vssa vssa sky130_fd_pr__nfet_01v8 w=5.28 l=0.5 ad=1.531 as=1.531 pd=11.14 ps=11.14 $ matches the delay of leg 2 to a unit's
+XMD_l2n vssa ln2 vssa vssa sky130_fd_pr__nfet_01v8 w=5.28 l=0.5 ad=1.531 as=1.531 pd=11.14 ps=11.14 $ same as the other output
+XMD_l3p vssa lp3 vssa vssa sky130_fd_pr__nfet_01v8 w=4.48 l=0.5 ad=1.299 as=1.299 pd=9.54 ps=9.54 $ matches the delay of leg 3 to a unit's
+XMD_l3n vssa ln3 vssa vssa sky130_fd_pr__nfet_01v8 w=4.48 l=0.5 ad=1.299 as=1.299 pd=9.54 ps=9.54 $ same as the other output
+XMD_l4p vssa lp4 vssa vssa sky130_fd_pr__nfet_01v8 w=2.88 l=0.5 ad=0.8352 as=0.8352 pd=6.34 ps=6.34 $ matches the delay of leg 4 to a unit's
+XMD_l4n vssa ln4 vssa vssa sky130_fd_pr__nfet_01v8 w=2.88 l=0.5 ad=0.8352 as=0.8352 pd=6.34 ps=6.34 $ same as the other output
+XMD_c0p vssa cp0 vssa vssa sky130_fd_pr__nfet_01v8 w=5.93 l=0.5 ad=1.72 as=1.72 pd=12.44 ps=12.44 $ matches the delay of cell 0 to a unit's
+XMD_c0n vssa cn0 vssa vssa sky130_fd_pr__nfet_01v8 w=5.93 l=0.5 ad=1.72 as=1.72 pd=12.44 ps=12.44 $ same as the other output
+XMD_c1p vssa cp1 vssa vssa sky130_fd_pr__nfet_01v8 w=5.93 l=0.5 ad=1.72 as=1.72 pd=12.44 ps=12.44 $ matches the delay of cell 1 to a unit's
+XMD_c1n vssa cn1 vssa vssa sky130_fd_pr__nfet_01v8 w=5.93 l=0.5 ad=1.72 as=1.72 pd=12.44 ps=12.44 $ same as the other output
+XMD_c2p vssa cp2 vssa vssa sky130_fd_pr__nfet_01v8 w=5.93 l=0.5 ad=1.72 as=1.72 pd=12.44 ps=12.44 $ matches the delay of cell 2 to a unit's
+XMD_c2n vssa cn2 vssa vssa sky130_fd_pr__nfet_01v8 w=5.93 l=0.5 ad=1.72 as=1.72 pd=12.44 ps=12.44 $ same as the other output
+XMD_c3p vssa cp3 vssa vssa sky130_fd_pr__nfet_01v8 w=5.83 l=0.5 ad=1.691 as=1.691 pd=12.24 ps=12.24 $ matches the delay of cell 3 to a unit's
+XMD_c3n vssa cn3 vssa vssa sky130_fd_pr__nfet_01v8 w=5.83 l=0.5 ad=1.691 as=1.691 pd=12.24 ps=12.24 $ same as the other output
+XMD_c4p vssa cp4 vssa vssa sky130_fd_pr__nfet_01v8 w=5.68 l=0.5 ad=1.647 as=1.647 pd=11.94 ps=11.94 $ matches the delay of cell 4 to a unit's
+XMD_c4n vssa cn4 vssa vssa sky130_fd_pr__nfet_01v8 w=5.68 l=0.5 ad=1.647 as=1.647 pd=11.94 ps=11.94 $ same as the other output
+XMD_c5p vssa cp5 vssa vssa sky130_fd_pr__nfet_01v8 w=5.23 l=0.5 ad=1.517 as=1.517 pd=11.04 ps=11.04 $ matches the delay of cell 5 to a unit's
+XMD_c5n vssa cn5 vssa vssa sky130_fd_pr__nfet_01v8 w=5.23 l=0.5 ad=1.517 as=1.517 pd=11.04 ps=11.04 $ same as the other output
+XMD_c6p vssa cp6 vssa vssa sky130_fd_pr__nfet_01v8 w=4.53 l=0.5 ad=1.314 as=1.314 pd=9.64 ps=9.64 $ matches the delay of cell 6 to a unit's
+XMD_c6n vssa cn6 vssa vssa sky130_fd_pr__nfet_01v8 w=4.53 l=0.5 ad=1.314 as=1.314 pd=9.64 ps=9.64 $ same as the other output
 
 * comparator clock, running only while the reference is on the bus
 * The AND gate opens right after the rising edge that raises ref_on, so the first trial keeps its full reset phase.

@@ -1,5 +1,5 @@
 * Switch driver
-.subckt ebecal_driver d frc master_open master_hold slave_open slave_hold swp swn vdda vssa dummy_w=0.42
+.subckt ebecal_driver d frc master_open master_hold slave_open slave_hold swp swn vdda vssa
 
 * master latch, open while clk or cal is high
 * The latch nodes have no keepers. They are refreshed every 4 ns by the running clock, and
@@ -35,8 +35,4 @@ XMN4 swn drive_n fall_n vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 
 XMN5 fall_n swp vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ crossing at 77 to 81% of vdda at every corner
 XMN6 swn frc vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ force off, static during calibration
 
-* add dummy gate load
-* Copies that drive a light switch get a wider dummy_w so that their delay matches a unit's.
-XMD1 vssa swp vssa vssa sky130_fd_pr__nfet_01v8 w={dummy_w} l=0.5 ad={0.29*dummy_w} as={0.29*dummy_w} pd={2*dummy_w+0.58} ps={2*dummy_w+0.58} $ 4.5 ps of delay per um, set per copy
-XMD2 vssa swn vssa vssa sky130_fd_pr__nfet_01v8 w={dummy_w} l=0.5 ad={0.29*dummy_w} as={0.29*dummy_w} pd={2*dummy_w+0.58} ps={2*dummy_w+0.58} $ same as XMD1
 .ends
