@@ -18,7 +18,7 @@ XPIN clk_pin 0 0 vddd vddd clk_i sky130_fd_sc_hd__clkbuf_4
 * cal_mode rises at 35 ns, through the core's buffer and wire
 VCAL cal_src 0 PWL(0 0 35n 0 35.1n {vddd})
 RCAL cal_src cal_pin 100
-XCALBUF cal_pin 0 0 vddd vddd cal sky130_fd_sc_hd__buf_8
+XCALBUF cal_pin 0 0 vddd vddd cal sky130_fd_sc_hd__buf_2
 CWCAL cal 0 60f
 
 * data 0.3 ns after each rising edge, as the output register drives it; then two codes in calibration

@@ -7,71 +7,71 @@ Xcells outp outn iref tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp1
 * pin input buffers, whose outputs also feed the logic
 Xpin_clk_dac clk_dac vssd vssd vddd vddd clk_dac_i sky130_fd_sc_hd__clkbuf_4 $ drives the logic's clock input and the driver clock gate
 Xpin_clk_cal clk_cal vssd vssd vddd vddd clk_cal_i sky130_fd_sc_hd__clkbuf_4 $ drives the logic and the comparator latch
-Xpin_rst_n rst_n vssd vssd vddd vddd rst_n_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code0 code0 vssd vssd vddd vddd code0_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code1 code1 vssd vssd vddd vddd code1_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code2 code2 vssd vssd vddd vddd code2_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code3 code3 vssd vssd vddd vddd code3_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code4 code4 vssd vssd vddd vddd code4_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code5 code5 vssd vssd vddd vddd code5_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code6 code6 vssd vssd vddd vddd code6_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code7 code7 vssd vssd vddd vddd code7_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code8 code8 vssd vssd vddd vddd code8_i sky130_fd_sc_hd__buf_2 $ one logic input
-Xpin_code9 code9 vssd vssd vddd vddd code9_i sky130_fd_sc_hd__buf_2 $ one logic input
+Xpin_rst_n rst_n vssd vssd vddd vddd rst_n_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code0 code0 vssd vssd vddd vddd code0_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code1 code1 vssd vssd vddd vddd code1_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code2 code2 vssd vssd vddd vddd code2_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code3 code3 vssd vssd vddd vddd code3_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code4 code4 vssd vssd vddd vddd code4_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code5 code5 vssd vssd vddd vddd code5_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code6 code6 vssd vssd vddd vddd code6_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code7 code7 vssd vssd vddd vddd code7_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code8 code8 vssd vssd vddd vddd code8_i sky130_fd_sc_hd__buf_1 $ one logic input
+Xpin_code9 code9 vssd vssd vddd vddd code9_i sky130_fd_sc_hd__buf_1 $ one logic input
 
 * logic outputs into the analog blocks
-Xbuf_therm0 therm0 vssd vssd vddd vddd d_therm0 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm1 therm1 vssd vssd vddd vddd d_therm1 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm2 therm2 vssd vssd vddd vddd d_therm2 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm3 therm3 vssd vssd vddd vddd d_therm3 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm4 therm4 vssd vssd vddd vddd d_therm4 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm5 therm5 vssd vssd vddd vddd d_therm5 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm6 therm6 vssd vssd vddd vddd d_therm6 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm7 therm7 vssd vssd vddd vddd d_therm7 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm8 therm8 vssd vssd vddd vddd d_therm8 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm9 therm9 vssd vssd vddd vddd d_therm9 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm10 therm10 vssd vssd vddd vddd d_therm10 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm11 therm11 vssd vssd vddd vddd d_therm11 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm12 therm12 vssd vssd vddd vddd d_therm12 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm13 therm13 vssd vssd vddd vddd d_therm13 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_therm14 therm14 vssd vssd vddd vddd d_therm14 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_lsb0 lsb0 vssd vssd vddd vddd d_lsb0 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_lsb1 lsb1 vssd vssd vddd vddd d_lsb1 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_lsb2 lsb2 vssd vssd vddd vddd d_lsb2 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_lsb3 lsb3 vssd vssd vddd vddd d_lsb3 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_lsb4 lsb4 vssd vssd vddd vddd d_lsb4 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_lsb5 lsb5 vssd vssd vddd vddd d_lsb5 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_calc0 calc0 vssd vssd vddd vddd d_calc0 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_calc1 calc1 vssd vssd vddd vddd d_calc1 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_calc2 calc2 vssd vssd vddd vddd d_calc2 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_calc3 calc3 vssd vssd vddd vddd d_calc3 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_calc4 calc4 vssd vssd vddd vddd d_calc4 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_calc5 calc5 vssd vssd vddd vddd d_calc5 sky130_fd_sc_hd__buf_2 $ one driver input
-Xbuf_calc6 calc6 vssd vssd vddd vddd d_calc6 sky130_fd_sc_hd__buf_2 $ one driver input
+Xbuf_therm0 therm0 vssd vssd vddd vddd d_therm0 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm1 therm1 vssd vssd vddd vddd d_therm1 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm2 therm2 vssd vssd vddd vddd d_therm2 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm3 therm3 vssd vssd vddd vddd d_therm3 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm4 therm4 vssd vssd vddd vddd d_therm4 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm5 therm5 vssd vssd vddd vddd d_therm5 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm6 therm6 vssd vssd vddd vddd d_therm6 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm7 therm7 vssd vssd vddd vddd d_therm7 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm8 therm8 vssd vssd vddd vddd d_therm8 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm9 therm9 vssd vssd vddd vddd d_therm9 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm10 therm10 vssd vssd vddd vddd d_therm10 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm11 therm11 vssd vssd vddd vddd d_therm11 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm12 therm12 vssd vssd vddd vddd d_therm12 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm13 therm13 vssd vssd vddd vddd d_therm13 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_therm14 therm14 vssd vssd vddd vddd d_therm14 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_lsb0 lsb0 vssd vssd vddd vddd d_lsb0 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_lsb1 lsb1 vssd vssd vddd vddd d_lsb1 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_lsb2 lsb2 vssd vssd vddd vddd d_lsb2 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_lsb3 lsb3 vssd vssd vddd vddd d_lsb3 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_lsb4 lsb4 vssd vssd vddd vddd d_lsb4 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_lsb5 lsb5 vssd vssd vddd vddd d_lsb5 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_calc0 calc0 vssd vssd vddd vddd d_calc0 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_calc1 calc1 vssd vssd vddd vddd d_calc1 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_calc2 calc2 vssd vssd vddd vddd d_calc2 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_calc3 calc3 vssd vssd vddd vddd d_calc3 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_calc4 calc4 vssd vssd vddd vddd d_calc4 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_calc5 calc5 vssd vssd vddd vddd d_calc5 sky130_fd_sc_hd__buf_1 $ one driver input
+Xbuf_calc6 calc6 vssd vssd vddd vddd d_calc6 sky130_fd_sc_hd__buf_1 $ one driver input
 * Gates of bus switches, route switches and the comparator sit at the vdda level, as the drivers'
 * outputs do, so that a gap between the two supplies moves no compared current.
-Xbuf_sel0 sel0 vssa vssa vdda vdda d_sel0 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel1 sel1 vssa vssa vdda vdda d_sel1 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel2 sel2 vssa vssa vdda vdda d_sel2 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel3 sel3 vssa vssa vdda vdda d_sel3 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel4 sel4 vssa vssa vdda vdda d_sel4 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel5 sel5 vssa vssa vdda vdda d_sel5 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel6 sel6 vssa vssa vdda vdda d_sel6 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel7 sel7 vssa vssa vdda vdda d_sel7 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel8 sel8 vssa vssa vdda vdda d_sel8 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel9 sel9 vssa vssa vdda vdda d_sel9 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel10 sel10 vssa vssa vdda vdda d_sel10 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel11 sel11 vssa vssa vdda vdda d_sel11 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel12 sel12 vssa vssa vdda vdda d_sel12 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel13 sel13 vssa vssa vdda vdda d_sel13 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
-Xbuf_sel14 sel14 vssa vssa vdda vdda d_sel14 sky130_fd_sc_hd__buf_4 $ a driver force input and the unit's 42 fF bus switch
+Xbuf_sel0 sel0 vssa vssa vdda vdda d_sel0 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel1 sel1 vssa vssa vdda vdda d_sel1 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel2 sel2 vssa vssa vdda vdda d_sel2 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel3 sel3 vssa vssa vdda vdda d_sel3 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel4 sel4 vssa vssa vdda vdda d_sel4 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel5 sel5 vssa vssa vdda vdda d_sel5 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel6 sel6 vssa vssa vdda vdda d_sel6 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel7 sel7 vssa vssa vdda vdda d_sel7 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel8 sel8 vssa vssa vdda vdda d_sel8 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel9 sel9 vssa vssa vdda vdda d_sel9 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel10 sel10 vssa vssa vdda vdda d_sel10 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel11 sel11 vssa vssa vdda vdda d_sel11 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel12 sel12 vssa vssa vdda vdda d_sel12 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel13 sel13 vssa vssa vdda vdda d_sel13 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
+Xbuf_sel14 sel14 vssa vssa vdda vdda d_sel14 sky130_fd_sc_hd__buf_2 $ a driver force input and the unit's 42 fF bus switch, static for a whole trial
 Xbuf_ref_on ref_on vssa vssa vdda vdda d_ref_on sky130_fd_sc_hd__buf_8 $ six driver force inputs, the dump leg and the 115 fF bus switches of the legs
 Xbuf_swap swap vssa vssa vdda vdda d_swap sky130_fd_sc_hd__buf_2 $ the comparator crossbar
-Xbuf_cal_mode cal_mode vssa vssa vdda vdda d_cal sky130_fd_sc_hd__buf_8 $ 28 driver bypass inputs and the clock gate
+Xbuf_cal_mode cal_mode vssa vssa vdda vdda d_cal sky130_fd_sc_hd__buf_2 $ the clock block's cal input and 60 fF of wire, static while clk_dac runs
 Xbuf_route cal_route vssa vssa vdda vdda d_route sky130_fd_sc_hd__buf_2 $ the calibration DAC's bus route, 42 fF
 Xinv_route cal_route vssa vssa vdda vdda d_routeb sky130_fd_sc_hd__inv_2 $ the calibration DAC's output route, 42 fF
-Xbuf_done done_in vssd vssd vddd vddd cal_done sky130_fd_sc_hd__buf_2 $ output pin
-Xbuf_error error_in vssd vssd vddd vddd cal_error sky130_fd_sc_hd__buf_2 $ output pin
+Xbuf_done done_in vssd vssd vddd vddd cal_done sky130_fd_sc_hd__buf_1 $ output pin
+Xbuf_error error_in vssd vssd vddd vddd cal_error sky130_fd_sc_hd__buf_1 $ output pin
 
 * wiring estimates of the control nets
 Cw_cal d_cal vssa 60f $ wiring estimate, 300 um along the drivers
