@@ -203,15 +203,21 @@ Vclk_cmp clk_cmp 0 {vddd}
 Rtail xcells.xcmp.ltail vssa 1meg
 
 * Newton iterations a point and tolerance
-* Where Newton runs out of iterations at a point, ngspice solves it again from the nodesets. When the
-* code sweeps still shared an analysis with the searches, whose nodesets hold the reset state, that
-* failed at ss_cold sample 2, where a unit and seven calibration DAC cells switch together, and fell
-* back to gmin stepping. With 200 iterations that point converges from its neighbour (400 cost 25% more
-* iterations in all).
+* Where Newton runs out of iterations at a point, ngspice solves it again from the nodesets, so every
+* such first try costs the whole itl2. ngspice takes at least 100 whatever itl2 says (25 and 50 gave
+* the same counts as 100 on tt sample 2), and 100 saved 5,200 to 5,900 iterations a sample against 200
+* with the same figures. While the code sweeps shared an analysis with the searches, whose nodesets
+* held the reset state, the second try fell back to gmin stepping at ss_cold sample 2, where a unit and
+* seven calibration DAC cells switch together. From the nodesets of normal operation that sample now
+* runs at 100 without a fallback.
 * At the default reltol of 1e-3 Newton stopped short in the bias loop, whose gain is high: the reset
 * points of the two orientations of tt sample 1 differed by 749 ppm of outn. At 1e-4 they agree within
 * 5 ppm, for 5% more iterations.
-.option itl2=200 reltol=1e-4
+* Bypass, which reuses a device's last evaluation while its voltages hold, took a third or more off the
+* sweeps' CPU time with the same figures and checks on tt samples 1 and 2 and ss_cold sample 2. The
+* calibration runs without it, because there it turned SAR decisions near balance (Design failures,
+* "Device bypass in the calibration").
+.option itl2=100 reltol=1e-4 bypass=1
 
 .control
 set wr_singlescale
