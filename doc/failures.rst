@@ -232,3 +232,17 @@ Second tries from the reset levels
    with outn in reset. On the saved calibrations of tt sample 3 and of the three ss_cold and three
    ff_hot samples the sweeps ran without a fallback, and the six ss_cold and ff_hot samples gave the
    same INL, DNL and trim figures as before, to the last printed digit.
+
+Device bypass in the calibration
+   With ``.option bypass=1`` ngspice reuses a device's last evaluation while its terminal voltages move
+   by less than the tolerances. Set for every simulation, it stored the same table on tt sample 2 in 13%
+   less CPU time (500 s against 573 s, the two runs side by side). On tt sample 1 it moved four unit
+   errors by one LSB/4 (slots 3, 9, 11 and 12) and raised INL after calibration from 0.314 to 0.422 LSB.
+   The SAR's last decisions are taken a fraction of a code from balance, where the error that bypass
+   leaves in the solved currents can turn them. The calibration runs without bypass. The DC sweeps use
+   it, because they gave the same figures with it on tt samples 1 and 2 and ss_cold sample 2.
+
+Truncation tolerance of 5 in the calibration
+   With xtrtol at 5 in the calibration deck, the calibration of tt sample 1 took 87,707 Newton
+   iterations against 98,744 at 3, but three unit errors moved by one LSB/4 (slots 12 to 14). At 4 it
+   took 90,122 with the same unit errors, as did tt sample 2, so the deck runs at 4.

@@ -194,10 +194,17 @@ which adds the check that the first search point's two solutions agree, took 38 
 ended SIGNOFF OPEN with the same figures; its converter runs took 28 to 31 CPU minutes and its linearity
 samples 16.7 to 19.8 (ss_cold sample 1 the slowest), with the same iterations.
 
+CI must also finish within 120 minutes on a machine with only 2 cores, so it must stay under 170 CPU
+minutes, and the short testbenches still to come need room besides. `.ci/run` ends by printing its wall
+time and its CPU time in minutes (user plus system time of the script and of every process it waited
+for). A clean-clone CI run of main before the cost levers below took 30.7 minutes on 8 cores and 207 CPU
+minutes, for about 1.86 million Newton iterations.
+
 ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
 ([spice] options in signoff/ebecal.toml). CPU times were taken with six to ten simulations sharing the
 8 cores, so they are slower than on an idle machine. The converter and linearity rows come from the CI
-run of commit 9dde036.
+run of commit 9dde036, except those marked as made with the cost levers, which come from `signoff sim`
+on this branch, as do the settle and clock rows.
 
 | Testbench | Newton iterations | Timepoints | CPU time | Note |
 |---|---|---|---|---|
@@ -207,15 +214,18 @@ run of commit 9dde036.
 | converter-clocked, tt samples 1 and 2 | 903,390 and 900,376 | 215,162 and 209,783 | 135 and 133 min | clk_dac running from power-up, commit e572845 |
 | linearity calibration, nine samples | 91,388 to 105,531 | 21,798 to 23,749 | 18.8 to 21.5 min | ss_cold the dearest |
 | linearity DC sweeps, nine samples | 36,819 to 47,814 | 4,879 steps | 133 to 237 s | five analyses, no fallback |
-| settle, tt | 30,028 | 8,446 | 4 min | |
-| clock, tt | 12,740 | 4,141 | 6 s | |
+| linearity calibration, tt samples 1 to 3, with the cost levers | 89,643 to 90,629 | 20,459 to 20,769 | 4.1 to 4.5 min | truncation tolerance 4 |
+| linearity DC sweeps, tt samples 1 to 3, with the cost levers | 37,611 to 41,293 | 4,879 steps | 32 to 36 s | itl2 of 100 and bypass, no fallback |
+| settle, tt | 29,348 | 8,468 | 99 s | ngspice's analysis time, 29,930 iterations and 8,416 timepoints at commit e6a5df4 |
+| clock, tt | 12,301 | 4,140 | 6 s | |
 | comparator, tt | 27,949 | 10,201 | 9 s | |
 | startup, tt | 3,305 | 1,515 | 2 s | |
 | opamp, tt | 954 | | under 1 s | AC only |
 
 The truncation tolerance of 3 was kept after the calibration of tt sample 1 gave the same unit errors and
 table as at 1, so INL after calibration cannot move either. At 7 the converter run at tt stored a table
-14 codes away at its ends, so 7 was not taken.
+14 codes away at its ends, so 7 was not taken. The linearity testbench's calibration deck runs at 4
+(Cost levers).
 
 A linearity run costs about 93,000 to 106,000 Newton iterations of calibration and 37,000 to 48,000 of DC
 sweeps, about 140,000 in all against the 130,000 aimed at, and the sweeps miss their budget of 25,000.
@@ -231,3 +241,71 @@ after the rising edge of clk_cal, where the logic's new SAR code passes the brid
 the calibration DAC's switches and the comparator resets, and 20 within 1 ns of the falling edge, where
 the latch decides and the hold latch and cmp follow. The other 22 spread over the 48 ns between, while the
 buses settle. The switching edges, not the settling, set the step.
+
+### Cost levers
+
+Each lever was tried against the same runs without it, made the same day on the schematic from the
+branch point (commit e6a5df4) or with the levers above it in the table, with
+`signoff sim signoff/ebecal.toml linearity --corner tt --samples 2`. The settle, clock and comparator
+testbenches were run at all three corners with the drivers alone and with the drivers and buffers
+together. The DC sweep options were tried by running the sweep deck of a finished sample again, and tt
+sample 3 by running its calibration deck again. A lever is kept only where tt sample 1 stores the same unit errors (so the same table) and
+INL after calibration moves by less than 0.02 LSB. Iterations and timepoints are ngspice's own counts.
+CPU times were taken with 3 to 12 simulations sharing the 8 cores, so only the pairs marked as run side
+by side compare closely.
+
+| Lever | Newton iterations | Timepoints | CPU time | tt sample 1: unit errors, INL after | Kept |
+|---|---|---|---|---|---|
+| Drivers of 21 devices: dummy gates only on the 12 copies with lighter switches, the dump leg held on outn by an inverter (1,465 to 1,412 MOSFET instances in the core) | 96,843 to 96,399 | 22,758 to 22,663 | 610 to 597 s | same, 0.3138 to 0.3138 | yes |
+| Smaller kit buffers: buf_1 for pins and logic outputs into one driver, buf_2 for sel and cal_mode (484 to 326 MOSFET instances in kit cells) | 96,843 to 95,474 | 22,758 to 22,221 | 610 to 423 s | same, 0.3138 to 0.3138 | yes |
+| `bypass=1` in every simulation | 96,843 to 97,239 | 22,758 to 22,868 | 610 to 454 s | four moved by one LSB/4, 0.3138 to 0.4215 | no |
+| itl2 of 100 in place of 200 in the DC sweeps | 45,277 to 40,077 (tt sample 2), 47,330 to 41,464 (ss_cold sample 2) | 4,879 steps | 68 to 50 s, 72 to 55 s | same figures, no fallback | yes |
+| `bypass=1` in the DC sweeps alone, with itl2 of 100 | 41,464 to 41,458 (ss_cold sample 2), 41,222 (tt sample 1) | 4,879 steps | 55 to 33 s, and 68.5 to 45.8 s side by side (tt sample 2, itl2 of 200) | same figures and checks | yes |
+| Truncation tolerance of 4 in the calibration deck alone (on the drivers, buffers and itl2 above) | 98,744 to 90,122 | 23,371 to 20,459 | not compared | same, 0.3138 to 0.3138 | yes |
+
+The calibration rows are tt sample 1, sweeps excluded. The drivers kept settle_ns within 0.015 ns at
+every corner (1.393, 1.646 and 1.248 ns against 1.402, 1.661 and 1.255 at tt, ss_cold and ff_hot), the
+glitch fell (2.821, 2.755 and 2.782 pV·s against 2.851, 2.800 and 2.802), the clock testbench gave
+slave_follows = 1 at every corner with the clock-to-switch delay 1 to 2 ps shorter, and the two switch
+gates cross at 76.8 to 79.8% of vdda (76.9 to 79.0 before), read from the clock testbench's waveforms
+in a scratch copy. With the buffers as well the settle figures were 1.394, 1.647 and 1.248 ns and the
+glitch 2.809, 2.750 and 2.769 pV·s, and cal_delay_ns of the clock testbench rose from 1.39 to 1.55 ns at
+tt because cal_mode has a smaller buffer. Bypass in the calibration is described in Design failures,
+"Device bypass in the calibration".
+
+At a truncation tolerance of 4 tt sample 2 also kept its unit errors, and the three tt samples took
+5.5 to 8.7% fewer iterations than at 3. At 5 three unit errors of tt sample 1 moved by one LSB/4.
+
+tt sample 3 sits closer to a decision than samples 1 and 2. Its calibration deck, run again, stored one
+unit error one LSB/4 away with the drivers alone, with the buffers alone and with every kept lever
+(slot 2, INL after 0.299 to 0.207 LSB), and with the drivers, buffers and itl2 at a truncation tolerance
+of 3 another one instead (slot 10, 0.406 LSB). So INL after calibration of one sample moves by about
+0.1 LSB with the numerical path of its calibration, and the tt sample 1 test above cannot rule that out
+for the other samples and corners, which were not run.
+
+With every kept lever, `signoff sim signoff/ebecal.toml linearity --corner tt` on this branch gave INL
+after calibration of 0.314, 0.444 and 0.207 LSB, DNL after 0.277, 0.287 and 0.217 LSB and trim_codes
+0.408, 0.439 and 0.310 on tt samples 1 to 3. The calibrations took 90,122, 90,629 and 89,643
+iterations (2.4 to 6.9% fewer than before) and the sweeps 41,293, 40,210 and 37,611, none falling back.
+With the drivers, buffers and itl2 alone, the calibration of tt sample 1, run side by side with that of
+the branch point, took 316 CPU seconds against 368 for 98,744 iterations against 96,843, so 3.20 ms an
+iteration against 3.80.
+
+An estimate of the whole CI's CPU time from these counts, taking the 207 CPU minutes of the run of main
+as the reference: its 1.86 million iterations were about 873,000 of calibration (nine samples),
+503,000 of the converter, 89,000 of settle and 387,000 of DC sweeps, and a sweep iteration costs 0.245
+of a whole-core one (tt sample 2), so a whole-core iteration cost 207 min / (1,465,000 + 0.245 · 387,000)
+= 7.96 ms. With the levers kept, whole-core iterations cost 0.843 times as much, calibration iterations
+number 0.957 times as many (the mean of tt samples 1 to 3), the converter's 1.026 times (it
+was not run, and is taken to follow the calibration at a truncation tolerance of 3), settle's 0.995
+times, and the sweeps take 0.88 times the iterations at 0.67 times the cost each:
+
+| Part | Before | With the levers |
+|---|---|---|
+| whole-core runs | 1,465,000 · 7.96 ms = 194.4 min | (873,000 · 0.957 + 503,000 · 1.026 + 89,000 · 0.995) · 0.843 · 7.96 ms = 161.1 min |
+| DC sweeps | 387,000 · 0.245 · 7.96 ms = 12.6 min | 12.6 min · 0.88 · 0.67 = 7.4 min |
+| CI | 207 min | about 169 min |
+
+That is just under the 170 CPU minutes, with no room for the short testbenches still to come and far
+from 140. The converter's three runs (about a third of the total) were not run with the levers, and the
+largest lever measured, bypass in the calibration (13% of its CPU time), could not be kept.
