@@ -211,6 +211,7 @@ on this branch, as do the settle and clock rows.
 | converter, tt | 165,784 | 39,516 | 38 min | 233,671 iterations and 60,848 timepoints at the XSPICE default tolerance |
 | converter, ss_cold | 177,866 | 41,084 | 41 min | |
 | converter, ff_hot | 159,069 | 38,268 | 36 min | |
+| converter, tt, with the cost levers | 169,665 | 40,033 | 8.6 min | 10.8 min for commit e6a5df4 run beside it |
 | converter-clocked, tt samples 1 and 2 | 903,390 and 900,376 | 215,162 and 209,783 | 135 and 133 min | clk_dac running from power-up, commit e572845 |
 | linearity calibration, nine samples | 91,388 to 105,531 | 21,798 to 23,749 | 18.8 to 21.5 min | ss_cold the dearest |
 | linearity DC sweeps, nine samples | 36,819 to 47,814 | 4,879 steps | 133 to 237 s | five analyses, no fallback |
@@ -295,17 +296,23 @@ An estimate of the whole CI's CPU time from these counts, taking the 207 CPU min
 as the reference: its 1.86 million iterations were about 873,000 of calibration (nine samples),
 503,000 of the converter, 89,000 of settle and 387,000 of DC sweeps, and a sweep iteration costs 0.245
 of a whole-core one (tt sample 2), so a whole-core iteration cost 207 min / (1,465,000 + 0.245 · 387,000)
-= 7.96 ms. With the levers kept, whole-core iterations cost 0.843 times as much, calibration iterations
-number 0.957 times as many (the mean of tt samples 1 to 3), the converter's 1.026 times (it
-was not run, and is taken to follow the calibration at a truncation tolerance of 3), settle's 0.995
-times, and the sweeps take 0.88 times the iterations at 0.67 times the cost each:
+= 7.96 ms. With the levers kept, calibration iterations number 0.957 times as many (the mean of tt
+samples 1 to 3) at 0.843 times the cost each, the converter's 1.023 times as many at 0.782 times the
+cost (tt, below), settle's 0.995 times at the calibration's 0.843, and the sweeps take 0.88 times the
+iterations at 0.67 times the cost each:
 
 | Part | Before | With the levers |
 |---|---|---|
-| whole-core runs | 1,465,000 · 7.96 ms = 194.4 min | (873,000 · 0.957 + 503,000 · 1.026 + 89,000 · 0.995) · 0.843 · 7.96 ms = 161.1 min |
+| whole-core runs | 1,465,000 · 7.96 ms = 194.4 min | (873,000 · 0.957 · 0.843 + 503,000 · 1.023 · 0.782 + 89,000 · 0.995 · 0.843) · 7.96 ms = 156.7 min |
 | DC sweeps | 387,000 · 0.245 · 7.96 ms = 12.6 min | 12.6 min · 0.88 · 0.67 = 7.4 min |
-| CI | 207 min | about 169 min |
+| CI | 207 min | about 164 min |
 
-That is just under the 170 CPU minutes, with no room for the short testbenches still to come and far
-from 140. The converter's three runs (about a third of the total) were not run with the levers, and the
-largest lever measured, bypass in the calibration (13% of its CPU time), could not be kept.
+That is under the 170 CPU minutes, but with little room for the short testbenches still to come and far
+from 140. The largest lever measured, bypass in the calibration (13% of its CPU time), could not be
+kept.
+
+The converter at tt with every kept lever stored the same table (79 down to 49, every unit 2 LSB/4 above
+the reference) and gave a sine error of 0.1924 LSB against 0.1930 and 14.41 mW against 14.43. It took
+169,665 iterations and 40,033 timepoints against 165,784 and 39,516, and 516 CPU seconds against 645 run
+side by side with the branch point, so 3.04 ms an iteration against 3.89. Neither the converter nor the
+linearity testbench was run at ss_cold or ff_hot with the levers.
