@@ -97,9 +97,10 @@ review of the corners that CI does not run added cases 21 to 23.
      - A table made at a cold power-up is wrong once the die is hot: the current errors from threshold
        mismatch shrink by about 25%, which leaves about 0.45 LSB rms at each major carry.
      - medium
-     - Not built yet: linearity runs that calibrate at one temperature end and sweep at the other, and
-       the temperature change after which rst_n must be pulsed again.
-     - open, in signoff/pending (temperature_drift)
+     - `make drift` calibrates at one temperature end and sweeps the same draw at the other. Over the
+       full 125 C the DNL after calibration reached 0.505 LSB, so rst_n must be pulsed again once the
+       die has moved by more than 50 C since the last calibration (README, Temperature drift).
+     - `make drift` (tt samples 1 and 2, both directions)
    * - 12
      - No converter or linearity figure existed. A whole calibration cost about 144,000 Newton
        iterations, the converter deck stepped clk_dac through reset and calibration with its step capped
@@ -143,7 +144,8 @@ review of the corners that CI does not run added cases 21 to 23.
      - medium
      - Every buffer that drives a bus switch, a route switch, the comparator or the driver bypass runs
        from vdda.
-     - crossings with the supplies apart (not run yet); dnl_after row
+     - linearity testbench with vdda at 1.89 V and vddd at 1.71 V (two samples) and the short
+       testbenches at both split-supply crossings (doc/crossings.rst); dnl_after row
    * - 17
      - The comparator loads, preamplifier loads, bias strings and Miller zero resistor used
        res_high_po widths that the kit does not draw, so their model was used away from its fitted widths.

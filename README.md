@@ -155,6 +155,40 @@ sweep deck of commit e572845 (0.444, 0.287 and 0.439), so the changes to the DC 
 none of its figures; its calibration, and so its trim codes, did not change.
 
 
+## Corners beyond CI
+
+Slow and hot at 1.71 V is the headroom corner of the current cells. There the reference's compared
+share once fell 0.28 LSB below its value in conversion, because resistor drops placed M1's drain and
+nref. A follower of vgate now places M1's drain, the splitter legs run at a lower overdrive (w=5 l=4),
+and the leg switches are low-threshold devices (doc/failures.rst). The carry testbench
+(benches/carry.sp) holds the gap to 0.1 LSB, and the opamp testbench holds the loop gain to 60 dB and
+the regulation error (sense less iref) to 1 mV, each at the temperature and supply ends of every
+corner. `make crossings` runs the short testbenches at the crossings of the specification's ranges,
+and the linearity testbench at the headroom corner and with the two supplies apart.
+doc/crossings.rst gives every figure with its run. Every row holds there; the midcode glitch area
+at ss, 85 C, 1.71 V with high passives (3.47 pV·s) misses its stretch goal.
+
+## Temperature drift
+
+The table holds the unit errors at the temperature of the last calibration. `make drift` calibrates
+tt samples 1 and 2 at one end of the temperature range and sweeps the same draw at DC at the other
+end (schematic blocks with the extracted array, commit e676ade).
+
+| Calibrated at | Swept at | Sample | INL, DNL after at the calibration temperature | INL, DNL after when swept |
+|---|---|---|---|---|
+| −40 °C | 85 °C | 1 | 0.172, 0.078 LSB | 0.354, 0.432 LSB |
+| −40 °C | 85 °C | 2 | 0.217, 0.258 LSB | 0.804, 0.426 LSB |
+| 85 °C | −40 °C | 1 | 0.246, 0.149 LSB | 0.333, 0.505 LSB |
+| 85 °C | −40 °C | 2 | 0.372, 0.194 LSB | 0.770, 0.419 LSB |
+
+Each sweep at the other temperature gave the same INL before calibration as the same sample's own
+calibration run at that temperature (2.365 and 1.848 LSB for sample 1, 3.653 and 2.887 LSB for
+sample 2), so the draw was kept. Over the full 125 °C the DNL after calibration reached 0.505 LSB,
+past its 0.5 LSB limit. DNL grew by up to 0.0029 LSB and INL by up to 0.0047 LSB per degree. From
+the worst DNL after calibration at the CI corners (DNL_WORST LSB) that leaves about DRIFT_MARGIN °C, so
+you must pulse rst_n, and calibrate again, once the die temperature has moved by more than 50 °C
+since the last calibration.
+
 ## Layout
 
 The unit array (ebecal_array) is the only block drawn so far. layout/ebecal_array.py draws it with gdstk
