@@ -280,3 +280,13 @@ Truncation tolerance of 5 in the calibration
    With xtrtol at 5 in the calibration deck, the calibration of tt sample 1 took 87,707 Newton
    iterations against 98,744 at 3, but three unit errors moved by one LSB/4 (slots 12 to 14). At 4 it
    took 90,122 with the same unit errors, as did tt sample 2, so the deck runs at 4.
+
+Calibration cost of some samples on the extracted array
+   With the array extracted, the calibration of some mismatch samples cost two to three times the
+   Newton iterations of others (tt sample 3 221,087 against 88,494 for sample 2; sample 1 of every
+   crossing 227,000 to 290,000). Runs of the power-up alone put the extra iterations between 2.5 and
+   3.5 us, where the bias loop settles after the supply ramp and vgate comes down from the supply:
+   sample 1 took 15,536 iterations to 3.5 us with the extracted array, against 1,169 with the schematic
+   array. The old resistor in place of the follower that places M1's drain still took 10,252.
+   Fix: an absolute current tolerance of 0.1 nA and a voltage tolerance of 10 uV ([spice] options),
+   at which the same window took 2,590 iterations; a gmin of 1e-10 took 5,822.
