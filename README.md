@@ -349,7 +349,7 @@ by side compare closely.
 | itl2 of 100 in place of 200 in the DC sweeps | 45,277 to 40,077 (tt sample 2), 47,330 to 41,464 (ss_cold sample 2) | 4,879 steps | 68 to 50 s, 72 to 55 s | same figures, no fallback | yes |
 | `bypass=1` in the DC sweeps alone, with itl2 of 100 | 41,464 to 41,458 (ss_cold sample 2), 41,222 (tt sample 1) | 4,879 steps | 55 to 33 s, and 68.5 to 45.8 s side by side (tt sample 2, itl2 of 200) | same figures and checks | yes |
 | Truncation tolerance of 4 in the calibration deck alone (on the drivers, buffers and itl2 above) | 98,744 to 90,122 | 23,371 to 20,459 | not compared | same, 0.3138 to 0.3138 | yes |
-| abstol of 1e-10 and vntol of 1e-5 in every simulation, on the extracted array (commit 5a4e1b8 and after) | tt sample 3: 221,087 to 94,962; sample 2: 88,494 to 85,550; sample 1: ABSTOL_BASE to 143,105 | | sample 3: 893 to 405 s | samples 2 and 3 same figures; sample 1 ABSTOL_RULE | yes |
+| abstol of 1e-10 and vntol of 1e-5 in every simulation, on the extracted array (commit 244c308 and after) | tt sample 3: 221,087 to 94,962; sample 2: 88,494 to 85,550; sample 1: ABSTOL_BASE to 143,105 | | sample 3: 893 to 405 s | samples 2 and 3 same figures; sample 1 ABSTOL_RULE | yes |
 
 The calibration rows are tt sample 1, sweeps excluded. The drivers kept settle_ns within 0.015 ns at
 every corner (1.393, 1.646 and 1.248 ns against 1.402, 1.661 and 1.255 at tt, ss_cold and ff_hot), the
