@@ -64,48 +64,68 @@ the splitter returns the other eight ninths to the supply.
 
 ## Results
 
-Every figure in this table comes from the schematic, before the array was drawn, except where it names the
-extracted array. They come from the CI run of commit 9dde036 (which
-gave the same figures as that of commit 6db16f2, and those of tt sample 3 besides) or from
-`signoff sim signoff/ebecal.toml BENCH --corner C` on the same circuits, nominal devices unless a sample
-is named. Rows that are not met,
-and parts not built yet, are listed in signoff/pending.
+Every figure below comes from the clean-clone CI run of commit 3458854 (schematic blocks with the
+extracted unit array, three fixed mismatch samples a corner for the linearity rows, nominal devices
+otherwise), unless it names another run. That run ended SIGNOFF PASS for the drawn array and met
+every row of the converter's configuration except those in signoff/pending; its one failure, a fault
+patch written against the op-amp before its repair, is mended in the next commit, and the CI run of
+that commit is given under Simulation cost. Rows that are not met, and parts not built yet, are
+listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
-| function_typical, function: worst sampled sine error | ≤ 1 LSB | 0.193 | 0.172 | 0.104 | converter |
+| function_typical, function: worst sampled sine error | ≤ 1 LSB | 0.103 | 0.097 | 0.109 | converter |
 | cal_cycles | ≤ 256 | 228.8 | 228.8 | 228.8 | converter |
-| power (ngspice supplies plus OpenSTA logic) | ≤ 25 mW | 14.43 (12.91 + 1.52) | | | converter |
-| inl_after, dnl_after, trim_codes (worst of three samples) | ≤ 1.0, 0.5 LSB; ≤ 1 code | 0.444, 0.287, 0.439 | 0.360, 0.349, 0.466 | 0.632, 0.280, 0.431 | linearity |
-| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.40 ns (extracted array 1.351) | 1.66 ns | 1.26 ns | settle |
-| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.85 (extracted array 2.694) | 2.80 to 2.85 over the corners | | settle |
-| settle_array: the drawn array alone, full-scale step | ≤ 3 ns | 1.267 ns | 1.539 ns | 1.118 ns | array_step (extracted array) |
-| phase_margin of the bias loop | ≥ 50° | 81.4° | 85.0° | 78.8° | opamp |
-| startup: vgate within 1% after the ramp | ≤ 5 µs | 1.09 µs | 1.47 µs | 0.82 µs | startup |
+| power (ngspice supplies plus OpenSTA logic) | ≤ 25 mW | 14.34 (12.82 + 1.52) | | | converter |
+| inl_after, dnl_after, trim_codes (worst of three samples) | ≤ 1.0, 0.5 LSB; ≤ 1 code | 0.379, 0.223, 0.428 | 0.399, 0.256, 0.452 | 0.492, 0.229, 0.458 | linearity |
+| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.29 ns | 1.49 ns | 1.14 ns | settle |
+| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.46 | 2.43 | 2.42 | settle |
+| settle_array: the drawn array alone | ≤ 3 ns | 1.254 ns | 1.510 ns | 1.109 ns | array_step |
+| phase_margin of the bias loop | ≥ 50° | 72.8° | 79.0° | 68.6° | opamp |
+| loop_gain at −40 and 85 °C, 1.71 and 1.89 V | ≥ 60 dB | 74.7 to 79.1 | 76.5 to 80.0 | 71.8 to 77.8 | opamp |
+| regulation (sense − iref) at the same ends | ±1 mV | 0.45 to 0.60 | 0.49 to 0.65 | 0.38 to 0.62 | opamp |
+| carry_gap: compared share, calibration less conversion, at the same ends | ±0.1 LSB | −0.045 to −0.024 | −0.068 to −0.027 | −0.031 to −0.020 | carry |
+| startup: vgate within 1% after the ramp | ≤ 5 µs | 1.39 µs | 1.82 µs | 1.07 µs | startup |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
 
-The converter runs also print the full scale (3.960, 3.958 and 3.991 mA at tt, ss_cold and ff_hot) and the
-table. On nominal devices every unit reads 2 LSB/4 above the reference at tt and ss_cold (table 79 down to
-49) and 0 at ff_hot (table 64 throughout). The settle figures at ss_cold and ff_hot and the glitch range come
-from the CI run described under Simulation cost, and its converter figures equal those in the table.
+The converter runs also print the full scale (3.992, 3.991 and 3.993 mA at tt, ss_cold and ff_hot).
+The drawn array passed KLayout's and Magic's DRC, LVS and extraction in the same run, and the planted
+layout fault (the reference's source vias left out) was caught by LVS.
 
-Two short testbenches have no row, so CI does not run them. benches/clock.sp stops clk_dac high in normal operation and then raises
-cal_mode, after which one driver must follow its input (slave_follows = 1 at all three corners).
-benches/comparator.sp makes decisions one code and half a code apart in both orientations (3.03, 3.34 and
-2.68 mV a code at tt, ss_cold and ff_hot, decision 0.48, 0.63 and 0.39 ns after the falling clock edge).
+| Corner, sample | inl_before | inl_after | dnl_after | trim_error | mean unit error | largest table distance from 63.5 |
+|---|---|---|---|---|---|---|
+| tt 1 | 2.033 | 0.379 | 0.111 | 0.257 code | −0.367 LSB | 11.5 codes |
+| tt 2 | 3.159 | 0.334 | 0.172 | 0.384 | 0.667 | 23.5 |
+| tt 3 | 3.433 | 0.360 | 0.223 | 0.428 | 0.083 | 13.5 |
+| ss_cold 1 | 2.292 | 0.384 | 0.166 | 0.302 | −0.400 | 12.5 |
+| ss_cold 2 | 3.546 | 0.362 | 0.203 | 0.290 | 0.733 | 25.5 |
+| ss_cold 3 | 3.852 | 0.399 | 0.256 | 0.452 | 0.083 | 14.5 |
+| ff_hot 1 | 1.956 | 0.368 | 0.143 | 0.294 | −0.367 | 11.5 |
+| ff_hot 2 | 3.040 | 0.330 | 0.201 | 0.409 | 0.650 | 23.5 |
+| ff_hot 3 | 3.312 | 0.492 | 0.229 | 0.458 | 0.050 | 12.5 |
 
-`make converter-clocked` runs the same testbench with clk_dac running through reset and calibration, on
-mismatch samples 1 and 2 at tt (signoff draws mismatch only for two or more samples). One run of the
-committed target (commit e572845, schematic) gave these figures; both calibrated in 228.8 cycles, and
-cal_done rose 1.43 µs before the first sine sample.
+INL and DNL are in LSB, and every worst DNL step lies at a major carry. Every sample calibrated in
+228.8 cycles without cal_error, no DC sweep fell back to gmin stepping, the same-draw check read 0.9
+to 9.2 ppm against its 300 ppm bound, and the two orientations' reset points agreed within 0.3 ppm.
+These draws differ from those of the schematic array in earlier runs, because every extracted finger
+draws its own mismatch.
+
+Two short testbenches have no row, so CI does not run them. benches/clock.sp stops clk_dac high in
+normal operation and then raises cal_mode, after which one driver must follow its input
+(slave_follows = 1 at all three corners). benches/comparator.sp makes decisions one code and half a
+code apart in both orientations (3.03 mV a code at tt, decision 0.31 ns after the falling clock edge,
+`signoff sim` of commit eb6f615; the crossings in doc/crossings.rst).
+
+`make converter-clocked` runs the converter testbench with clk_dac running through reset and
+calibration, on mismatch samples 1 and 2 at tt (signoff draws mismatch only for two or more samples).
+Its last run was made on the schematic of commit e572845, before the repairs and the drawn array:
 
 | Sample | Sine error | Full scale | Unit errors by slot (LSB/4) | Table K₀ to K₁₅ |
 |---|---|---|---|---|
 | 1 | 0.176 LSB | 3.868 mA | −3 +6 0 −5 +2 +4 +2 +7 +2 +2 +8 −7 −9 +2 +12 | 75 78 72 72 77 75 71 69 62 60 58 50 57 66 64 52 |
 | 2 | 0.252 LSB | 3.888 mA | +6 −1 +7 +3 +3 −1 0 −4 −1 +8 −1 +3 +1 +8 +11 | 85 79 80 73 70 67 68 68 72 73 65 66 63 62 54 43 |
 
-Each run took about 900,000 Newton iterations and 210,000 timepoints, 133 and 135 CPU minutes with two
-running beside other simulations (table under Simulation cost).
+Each run took about 900,000 Newton iterations and 210,000 timepoints, 133 and 135 CPU minutes.
 
 The linearity testbench calibrates on transistors with clk_dac stopped (benches/calibration.sp) and then
 sweeps the current cells of the same draw at DC (benches/sweeps.sp): the 1024 codes before and after the
@@ -115,45 +135,17 @@ bus and output nodes that the calibration run reads in reset, from which the swe
 unless the two sweeps differ at code 0 by the table's correction 2(K₀ − 64)·LSB/4 within one step plus
 10%, on any gmin, source or transient stepping in the sweeps, and when the first search point, solved at
 the end of its start analysis and again from the levels read there, differs by more than 0.1 mV of
-prea − preb or 20 ppm of outn (the nine CI samples of commit 9dde036 differ by under 1.3 µV and 1.1 ppm).
+prea − preb or 20 ppm of outn.
 
 The sweep deck runs five DC analyses, each from its own operating point after a reset: in each
 orientation a short one from the reset state to the first search point, which gives outn in reset and
 the levels of the buses, the preamplifier outputs and outn there; the two code sweeps; and the direct
-and swapped searches, which start at their first search point from those levels. Newton fails from the
-neighbouring point where a unit leaves or joins the bus, and ngspice then solves the point again from
-the nodesets; from the reset levels that second try fell back to gmin stepping on tt sample 3. The
-sweep source steps twice a point: at the step between two points every switch that is on at either of
-them is on, so no current cell is cut off while Newton moves between points. The latch's tail node,
-which has no DC path while the comparator clock is held high, is tied to ground through 1 MΩ in the sweep
-deck (the latch's inputs are gates, so no measured figure moves by more than 1 µV or 1 nA), and reltol is
-1e-4, at which the reset points of the two orientations agree within 5 ppm. doc/failures.rst records why
-each of these was needed.
-
-The CI run of commit 9dde036 gave these figures (schematic, three fixed mismatch samples a corner).
-Every sample calibrated in 228.8 cycles without cal_error. The same-draw check (outn in reset, calibration run against DC sweep) read 2.9 to
-63.1 ppm against its 300 ppm bound, and the two orientations' reset points agreed within 1.1 ppm.
-
-| Corner, sample | inl_before | inl_after | dnl_after (worst major carry) | trim_error | mean unit error | largest table distance from 63.5 |
-|---|---|---|---|---|---|---|
-| tt 1 | 4.378 | 0.314 | 0.277 (0.277) | 0.408 code | 0.400 LSB | 13.5 codes |
-| tt 2 | 3.920 | 0.444 | 0.287 (0.287) | 0.439 | 0.733 | 22.5 |
-| tt 3 | 2.134 | 0.299 | 0.218 (0.218) | 0.319 | 0.883 | 26.5 |
-| ss_cold 1 | 4.881 | 0.360 | 0.243 (0.243) | 0.301 | 0.417 | 13.5 |
-| ss_cold 2 | 4.365 | 0.251 | 0.349 (0.349) | 0.466 | 0.750 | 23.5 |
-| ss_cold 3 | 2.386 | 0.210 | 0.153 (0.153) | 0.359 | 0.900 | 27.5 |
-| ff_hot 1 | 4.255 | 0.632 | 0.273 (0.273) | 0.416 | 0.333 | 12.5 |
-| ff_hot 2 | 3.815 | 0.428 | 0.250 (0.250) | 0.364 | 0.633 | 21.5 |
-| ff_hot 3 | 2.062 | 0.371 | 0.280 (0.280) | 0.431 | 0.867 | 26.5 |
-
-INL and DNL are in LSB. tt sample 3 gave no figure in the CI run of commit 6db16f2: its DC searches fell
-back to dynamic gmin stepping between the 14th and the 15th unit's searches, and the testbench stops on
-any fallback. Since the searches start from levels read at their first search point (doc/failures.rst,
-"Second tries from the reset levels"), it gives the figures above, and the other eight samples gave the
-same figures as in that run, to the last printed digit. tt sample 2 gave the same figures with the
-sweep deck of commit e572845 (0.444, 0.287 and 0.439), so the changes to the DC sweeps since then move
-none of its figures; its calibration, and so its trim codes, did not change.
-
+and swapped searches, which start at their first search point from those levels. The sweep source
+steps twice a point: at the step between two points every switch that is on at either of them is on,
+so no current cell is cut off while Newton moves between points. The latch's tail node, which has no
+DC path while the comparator clock is held high, is tied to ground through 1 MΩ in the sweep deck
+(the latch's inputs are gates, so no measured figure moves by more than 1 µV or 1 nA), and reltol is
+1e-4. doc/failures.rst records why each of these was needed.
 
 ## Corners beyond CI
 
@@ -185,9 +177,9 @@ Each sweep at the other temperature gave the same INL before calibration as the 
 calibration run at that temperature (2.365 and 1.848 LSB for sample 1, 3.653 and 2.887 LSB for
 sample 2), so the draw was kept. Over the full 125 °C the DNL after calibration reached 0.505 LSB,
 past its 0.5 LSB limit. DNL grew by up to 0.0029 LSB and INL by up to 0.0047 LSB per degree. From
-the worst DNL after calibration at the CI corners (DNL_WORST LSB) that leaves about DRIFT_MARGIN °C, so
-you must pulse rst_n, and calibrate again, once the die temperature has moved by more than 50 °C
-since the last calibration.
+the worst DNL after calibration at the CI corners (0.256 LSB) that leaves about 84 °C. You must pulse
+rst_n, and so calibrate again, once the die temperature has moved by more than 50 °C since the last
+calibration, which keeps DNL within about 0.4 LSB and INL within about 0.75 LSB.
 
 ## Layout
 
@@ -206,30 +198,26 @@ current cells and to the opamp and startup testbenches.
 
 `signoff run signoff/ebecal_array.toml` signs off the drawn array alone. Its row settle_array steps
 all 15 units through 15 real drivers, their clock generator and pin buffers into 50 Ω and 1 pF per
-output, with vgate and vcas from the bias generator and its op-amp (benches/array_step.sp). Its run at
-commit b145a6d ended SIGNOFF PASS:
+output, with vgate and vcas from the bias generator and its op-amp (benches/array_step.sp). In the CI
+run of commit 3458854 it ended SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic (drc(full)) | no violation |
 | LVS | 95 devices and 52 ports match |
 | Extraction (capacitance only) | 1,069 fF of wiring |
-| settle_array at tt, ss_cold, ff_hot | 1.267, 1.539, 1.118 ns (≤ 3 ns); full scale 3.745, 3.744, 3.745 mA per output |
+| settle_array at tt, ss_cold, ff_hot | 1.254, 1.510, 1.109 ns (≤ 3 ns) |
 | Fault reference_source_open (the reference's source vias left out) | caught by LVS |
 
 `make array-sigma` draws 20 mismatch samples of the extracted array at tt and steps each unit alone
 onto bus_u against the reference (benches/array_sigma.sp). It gave a unit current sigma of 1.82% and
-a reference sigma of 0.67%. The schematic's writing with m and mult gave 1.76% and 0.76% over 20
+a reference sigma of 0.67% (commit 084e5d4, before the repairs of the bias generator and splitter,
+which leave the array alone). The schematic's writing with m and mult gave 1.76% and 0.76% over 20
 samples of the schematic (`--schematic`).
 
-The models configuration now simulates the extracted array wherever a testbench instantiates
-ebecal_array. On it, `signoff sim signoff/ebecal.toml settle --corner tt` at commit a1ceb2d gave
-settle_ns 1.351 ns and glitch_pvs 2.694 pV·s, against 1.40 ns and 2.85 pV·s from the schematic, and
-the opamp and startup testbenches at tt (commit 06c67c0) gave 81.2° and 1.12 µs. The converter and linearity
-testbenches and the settle testbench at ss_cold and ff_hot have not been run on the extracted array,
-so their figures above are still the schematic's (settle_extracted in signoff/pending). The extracted
-array holds 432 MOSFETs against the schematic's 95 instances, each finger with its own mismatch draw,
-so those runs will cost more device evaluations and draw different samples than the figures above.
+The models configuration simulates the extracted array wherever a testbench instantiates
+ebecal_array, so the settle, converter and linearity figures under Results come from it. The extracted
+array holds 432 MOSFETs against the schematic's 95 instances, each finger with its own mismatch draw.
 
 ## Using it
 
@@ -246,6 +234,8 @@ pending list.
 | `make layout` | draws the unit array into build/gds/ebecal_array.gds |
 | `make layout-picture` | draws doc/ebecal_array.png from that GDS |
 | `make array-sigma` | runs 20 mismatch samples of the extracted array at tt and prints the unit and reference sigma |
+| `make crossings` | runs the short testbenches at every crossing of the specification's ranges, and the linearity testbench at the headroom corner and with the supplies apart (doc/crossings.rst) |
+| `make drift` | calibrates tt samples 1 and 2 at one temperature end and sweeps them at the other |
 | `make signoff` | runs every check of signoff/ebecal.toml |
 
 `.ci/run` does what CI does: it builds the logic and the array's GDS, runs `make test`, then `signoff run` on every
@@ -260,67 +250,43 @@ testbenches fail when ngspice reports that the image could not be opened.
 
 ## Simulation cost
 
-The CI wall time on a clean clone with 8 cores was 48 minutes (2,892 s) for commit 9dde036, on an otherwise
-idle machine. It ended SIGNOFF OPEN, with every converter and linearity row met at every corner and
-sample and only the rows of signoff/pending open. The converter and calibration runs took the same
-Newton iterations and timepoints as in the CI run of commit 6db16f2, which took 27 minutes (1,644 s), but
-1.6 to 1.8 times its CPU time (the converter at tt 165,784 iterations in both, 37.8 CPU minutes against
-21). The DC sweeps took 133 to 237 CPU seconds a sample against 46 to 70; their deck gained two short analyses (335 to 512
-iterations a sample) and two resets, and the earlier sweep deck, run the same day with
-`signoff sim signoff/ebecal.toml linearity --corner tt`, took 153 and 158 s on tt samples 1 and 2
-against 46 to 70 s a sample in that CI run.
-The slowest linearity sample (ss_cold sample 2, 21.5 and 3.7 CPU minutes) stayed within its 30-minute
-limit and the slowest converter run (ss_cold, 41 CPU minutes) within its 50, with less margin than the
-1.5 times that signoff/ebecal.toml kept against the earlier run. A rerun of commit 1cf0a3e took 32 minutes (1,892 s). The clean-clone run of commit 3e6345f,
-which adds the check that the first search point's two solutions agree, took 38 minutes (2,256 s) and
-ended SIGNOFF OPEN with the same figures; its converter runs took 28 to 31 CPU minutes and its linearity
-samples 16.7 to 19.8 (ss_cold sample 1 the slowest), with the same iterations.
+CI must finish within 120 minutes on a machine with only 2 cores, so it must stay under 170 CPU
+minutes as well as under 60 minutes on 8 cores. `.ci/run` ends by printing its wall time and its CPU
+time in minutes (user plus system time of the script and of every process it waited for). The
+clean-clone CI run of commit 3458854, on 8 cores with nothing else running for most of it, took
+1,309 s (22 minutes) and 151.6 CPU minutes, against 30.7 minutes and 207 CPU minutes for commit
+e6a5df4 before the cost levers and the drawn array. The run of commit CI_COMMIT, which mends that fault patch, took CI_WALL and CI_CPU.
 
-CI must also finish within 120 minutes on a machine with only 2 cores, so it must stay under 170 CPU
-minutes, and the short testbenches still to come need room besides. `.ci/run` ends by printing its wall
-time and its CPU time in minutes (user plus system time of the script and of every process it waited
-for). A clean-clone CI run of main before the cost levers below took 30.7 minutes on 8 cores and 207 CPU
-minutes, for about 1.86 million Newton iterations.
-
-ngspice's own counts (`rusage all`) of one run of each testbench, with ngspice's truncation tolerance at 3
-([spice] options in signoff/ebecal.toml). CPU times were taken with six to ten simulations sharing the
-8 cores, so they are slower than on an idle machine. The converter and linearity rows come from the CI
-run of commit 9dde036, except those marked as made with the cost levers, which come from `signoff sim`
-on this branch, as do the settle and clock rows.
+ngspice's own counts (`rusage all`) of one run of each testbench. The CI rows come from the run of
+commit 3458854, with three to twelve simulations sharing the 8 cores; the others name their run.
 
 | Testbench | Newton iterations | Timepoints | CPU time | Note |
 |---|---|---|---|---|
-| converter, tt | 165,784 | 39,516 | 38 min | 233,671 iterations and 60,848 timepoints at the XSPICE default tolerance |
-| converter, ss_cold | 177,866 | 41,084 | 41 min | |
-| converter, ff_hot | 159,069 | 38,268 | 36 min | |
-| converter, tt, with the cost levers | 169,665 | 40,033 | 8.6 min | 10.8 min for commit e6a5df4 run beside it |
-| converter-clocked, tt samples 1 and 2 | 903,390 and 900,376 | 215,162 and 209,783 | 135 and 133 min | clk_dac running from power-up, commit e572845 |
-| linearity calibration, nine samples | 91,388 to 105,531 | 21,798 to 23,749 | 18.8 to 21.5 min | ss_cold the dearest |
-| linearity DC sweeps, nine samples | 36,819 to 47,814 | 4,879 steps | 133 to 237 s | five analyses, no fallback |
-| linearity calibration, tt samples 1 to 3, with the cost levers | 89,643 to 90,629 | 20,459 to 20,769 | 4.1 to 4.5 min | truncation tolerance 4 |
-| linearity DC sweeps, tt samples 1 to 3, with the cost levers | 37,611 to 41,293 | 4,879 steps | 32 to 36 s | itl2 of 100 and bypass, no fallback |
-| settle, tt | 30,028 | 8,446 | 4 min | |
-| settle, tt | 29,348 | 8,468 | 99 s | ngspice's analysis time, 29,930 iterations and 8,416 timepoints at commit e6a5df4 |
-| settle, tt, extracted array | 29,658 | 8,406 | 4.3 min | commit a1ceb2d, about twelve simulations sharing the 8 cores |
-| array_step, tt, ss_cold, ff_hot | 16,530, 17,340, 15,388 | 4,718, 4,739, 4,556 | 62, 61, 67 s | extracted array |
-| array_sigma, one sample | 1,288 | | 2 s | 16 operating points, nominal devices |
+| converter, tt, ss_cold, ff_hot | 162,511, 177,424, 153,765 | 39,833, 41,573, 38,302 | 16, 18, 16 min | CI |
+| linearity calibration, nine samples | 81,768 to 143,105 | 19,252 to 21,973 | 6.4 to 13.5 min | CI; tt sample 1 the dearest |
+| linearity DC sweeps, nine samples | 35,143 to 42,511 | 4,879 steps | 51 to 78 s | CI; five analyses, no fallback |
+| settle, tt, ss_cold, ff_hot | 27,690, 29,028, 25,990 | 8,487, 8,740, 8,239 | 154, 151, 140 s | CI |
+| array_step, tt, ss_cold, ff_hot | 16,530, 17,340, 15,388 | 4,718, 4,739, 4,556 | 62, 61, 67 s | extracted array alone, commit b145a6d |
+| carry, twelve corner ends | 1,302 to 2,280 | | under 1 s each | DC, commit eb6f615 |
+| opamp, tt | 708 | | under 1 s | AC; twelve corner ends 555 to 2,475 |
+| startup, tt | 3,349 | 1,515 | 3 s | commit eb6f615 |
 | clock, tt | 12,301 | 4,140 | 6 s | |
 | comparator, tt | 27,949 | 10,201 | 9 s | |
-| startup, tt | 3,305 | 1,515 | 2 s | |
-| opamp, tt | 954 | | under 1 s | AC only |
+| converter-clocked, tt samples 1 and 2 | 903,390 and 900,376 | 215,162 and 209,783 | 135 and 133 min | clk_dac running from power-up, commit e572845 |
+| linearity at the crossings, eight samples | 92,158 to 289,783 | 21,974 to 27,312 | 8 to 25 min | commit 659135e and d60bfab, before the absolute tolerances |
 
 The truncation tolerance of 3 was kept after the calibration of tt sample 1 gave the same unit errors and
 table as at 1, so INL after calibration cannot move either. At 7 the converter run at tt stored a table
 14 codes away at its ends, so 7 was not taken. The linearity testbench's calibration deck runs at 4
 (Cost levers).
 
-A linearity run costs about 93,000 to 106,000 Newton iterations of calibration and 37,000 to 48,000 of DC
-sweeps, about 140,000 in all against the 130,000 aimed at, and the sweeps miss their budget of 25,000.
-They solve 2,440 points at 13-code search windows, each with a make-before-break step, at 6 to 8
-iterations a step. Straight steps cost 35,000 iterations at tt, but at ss_cold they ran out of iterations
-at every code where splitter leg 0 turns off (232,425 iterations for one sweep), so the half steps were
-kept. The linearity testbench's limit of 30 minutes is more than 1.5 times its slowest run in CI (14 CPU
-minutes), and so is the converter's 50 (23 CPU minutes).
+A linearity run in the CI run of commit 3458854 cost 82,000 to 143,000 Newton iterations of
+calibration and 35,000 to 43,000 of DC sweeps, against the 130,000 aimed at in all and 25,000 for the
+sweeps. They solve 2,440 points at 13-code search windows, each with a make-before-break step, at 6 to
+8 iterations a step. Straight steps cost 35,000 iterations at tt, but at ss_cold they ran out of
+iterations at every code where splitter leg 0 turns off (232,425 iterations for one sweep), so the half
+steps were kept. The slowest linearity sample took 14.4 CPU minutes against its limit of 45, and the
+slowest converter run 18 against its 50.
 
 Where the calibration's timepoints go (tt sample 2, whole calibration deck): ngspice accepted 18,300 and
 rejected 3,581 timepoints, about 76 accepted in each 50 ns clk_cal cycle. 34 of them fall within 1 ns
@@ -349,7 +315,7 @@ by side compare closely.
 | itl2 of 100 in place of 200 in the DC sweeps | 45,277 to 40,077 (tt sample 2), 47,330 to 41,464 (ss_cold sample 2) | 4,879 steps | 68 to 50 s, 72 to 55 s | same figures, no fallback | yes |
 | `bypass=1` in the DC sweeps alone, with itl2 of 100 | 41,464 to 41,458 (ss_cold sample 2), 41,222 (tt sample 1) | 4,879 steps | 55 to 33 s, and 68.5 to 45.8 s side by side (tt sample 2, itl2 of 200) | same figures and checks | yes |
 | Truncation tolerance of 4 in the calibration deck alone (on the drivers, buffers and itl2 above) | 98,744 to 90,122 | 23,371 to 20,459 | not compared | same, 0.3138 to 0.3138 | yes |
-| abstol of 1e-10 and vntol of 1e-5 in every simulation, on the extracted array (commit 244c308 and after) | tt sample 3: 221,087 to 94,962; sample 2: 88,494 to 85,550; sample 1: ABSTOL_BASE to 143,105 | | sample 3: 893 to 405 s | samples 2 and 3 same figures; sample 1 ABSTOL_RULE | yes |
+| abstol of 1e-10 and vntol of 1e-5 in every simulation, on the extracted array (commit 244c308 and after) | tt sample 3: 221,087 to 94,962; sample 2: 88,494 to 85,550; sample 1: over 45 CPU minutes without it, not finished, to 143,105 | | sample 3: 893 to 405 s | samples 2 and 3 same figures to the last digit; sample 1 has no run without it to compare | yes |
 
 The calibration rows are tt sample 1, sweeps excluded. The drivers kept settle_ns within 0.015 ns at
 every corner (1.393, 1.646 and 1.248 ns against 1.402, 1.661 and 1.255 at tt, ss_cold and ff_hot), the
@@ -402,4 +368,5 @@ The converter at tt with every kept lever stored the same table (79 down to 49, 
 the reference) and gave a sine error of 0.1924 LSB against 0.1930 and 14.41 mW against 14.43. It took
 169,665 iterations and 40,033 timepoints against 165,784 and 39,516, and 516 CPU seconds against 645 run
 side by side with the branch point, so 3.04 ms an iteration against 3.89. Neither the converter nor the
-linearity testbench was run at ss_cold or ff_hot with the levers.
+linearity testbench was run at ss_cold or ff_hot with the levers before the CI run of commit 3458854,
+which measured 151.6 CPU minutes with them, the drawn array and the absolute tolerances.
