@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
 working concrete cases through it. Each finding below names the case that fails, how bad it is,
 what was changed, and the testbench row or run that covers it. A second review of the plan added
 cases 8 to 11, a review of the first cut with ngspice's own cost counts added cases 12 to 20, and a
-review of the corners that CI does not run added cases 21 to 23.
+review of the corners that CI does not run added cases 21 to 23, and the crossings and the runs on
+the extracted array added cases 24 and 25.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +197,20 @@ review of the corners that CI does not run added cases 21 to 23.
      - low
      - The deck is removed. Row 10 is covered by the carry testbench, which runs the real bias loop.
      - carry_gap row
+   * - 24
+     - With the array extracted, the calibration of some samples cost two to three times the Newton
+       iterations of others (tt sample 1 did not finish in 45 minutes), because Newton chased the 1 pA
+       default absolute tolerance while the bias loop settled after the ramp.
+     - medium
+     - abstol of 0.1 nA and vntol of 10 uV in every simulation. tt samples 2 and 3 gave the same
+       figures to the last digit; tt sample 1 has no run without them to compare.
+     - CI's CPU time (151.6 minutes for commit 3458854); the linearity rows at every corner
+   * - 25
+     - At ss, 85 C and 1.71 V with high passives the midcode glitch area is 3.47 pV s, over the
+       stretch goal of 3 pV s, which gates nothing.
+     - low
+     - None yet; the case is listed in signoff/pending.
+     - settle testbench at that crossing (doc/crossings.rst)
 
 Layout of the unit array
 ------------------------

@@ -255,7 +255,9 @@ minutes as well as under 60 minutes on 8 cores. `.ci/run` ends by printing its w
 time in minutes (user plus system time of the script and of every process it waited for). The
 clean-clone CI run of commit 3458854, on 8 cores with nothing else running for most of it, took
 1,309 s (22 minutes) and 151.6 CPU minutes, against 30.7 minutes and 207 CPU minutes for commit
-e6a5df4 before the cost levers and the drawn array. The run of commit CI_COMMIT, which mends that fault patch, took CI_WALL and CI_CPU.
+e6a5df4 before the cost levers and the drawn array. The clean-clone run of commit 4e0b009, which mends that fault patch, gave the same figures and
+Newton iterations, caught both planted faults and ended SIGNOFF OPEN (only the rows of signoff/pending
+open) and SIGNOFF PASS for the array, in 1,088 s (18 minutes) and 128.0 CPU minutes.
 
 ngspice's own counts (`rusage all`) of one run of each testbench. The CI rows come from the run of
 commit 3458854, with three to twelve simulations sharing the 8 cores; the others name their run.
