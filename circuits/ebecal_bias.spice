@@ -47,11 +47,11 @@ XMP1 vcas pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32
 XMP2 vsplit pbias vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA, so the splitter gate line settles within 3.0 us of the ramp at ss_cold
 
 * place M1's drain by a follower of the source gate
-* A follower at a tenth of M1's current density sits about a threshold below vgate, so cas_src
+* A follower at about a hundredth of M1's current density sits about a threshold below vgate, so cas_src
 * and the units' M1 drain follow M1's saturation voltage over process and temperature. The
 * resistor that placed them before ran M1 into triode at ss, 85 C and 1.71 V.
 XMC vcas vcas cas_src vssa sky130_fd_pr__nfet_01v8 w=2.56 l=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ the unit's M2 density at 10 uA, source at M1's drain level for the same body effect
-XMF vdda vgate cas_src vssa sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1's length, so the threshold tracks; 10 uA at 0.25 uA/um keeps M1 67 to 111 mV out of triode
+XMF vdda vgate cas_src vssa sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1's length, so the threshold tracks; 10 uA at 0.25 uA/um keeps M1 67 to 111 mV out of triode (operating points at the corner ends and crossings)
 XMK cas_src vbn vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 x the bias diode, 40 uA: the two chains' 30 uA and the follower's 10 uA
 
 * splitter gate, stacked on the cascode chain so that nref follows M1's drain

@@ -242,7 +242,7 @@ Reference stack out of saturation when slow, hot and at the low supply
    legs at the edge of saturation that moved the compared share by 0.28 LSB (benches/carry.sp on
    nominal devices), every unit was trimmed short by as much, and dnl_after reached 0.523 LSB on one
    locked sample at that corner.
-   Fix: a follower of vgate at a tenth of M1's current density places M1's drain, 67 mV or more above
+   Fix: a follower of vgate at about a hundredth of M1's current density places M1's drain, 67 mV or more above
    its saturation voltage at every corner and crossing; the legs are w=5 l=4 (twice the area, W/L
    three times as large, saturation voltage 0.18 V at 85 C); the leg switches and the surplus leg's
    series device are low-threshold devices, which lifts the leg drains by about 90 mV. Widening only

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from settle import MeasureError, falling_edges, mean_over, settling_time
+from settle import MeasureError, falling_edges, mean_over, run_measurement, settling_time
 
 COLUMNS = ("time", "clk_pin", "d_pin", "diff", "vgate", "vcas")
 BAND_A = 0.5 * 2 * 4e-3 / 1023     # half an LSB of the differential output current
@@ -66,21 +66,7 @@ def measure(path):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "array_step.txt")
-    else:
-        print("array_step: error: give a waveform file or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(path)
-    except MeasureError as error:
-        print(f"array_step: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_measurement(argv, "array_step", "array_step.txt", measure)
 
 
 if __name__ == "__main__":

@@ -162,22 +162,27 @@ def measure(path):
     }
 
 
-def main(argv):
+def run_measurement(argv, name, file_name, measure_file):
+    """Measure the waveform file given, or the run folder's own, and print its figures."""
     if len(argv) > 1:
         path = argv[1]
     elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "settle.txt")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], file_name)
     else:
-        print("settle: error: give a waveform file or set SIGNOFF_DIR", file=sys.stderr)
+        print(f"{name}: error: give a waveform file or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = measure(path)
+        figures = measure_file(path)
     except MeasureError as error:
-        print(f"settle: error: {error}", file=sys.stderr)
+        print(f"{name}: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.4f}")
     return 0
+
+
+def main(argv):
+    return run_measurement(argv, "settle", "settle.txt", measure)
 
 
 if __name__ == "__main__":
