@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 # Settling of the drawn array's full-scale step
 
-import os
 import sys
 
 import numpy as np
 
-from settle import MeasureError, falling_edges, mean_over, run_measurement, settling_time
+from settle import MeasureError, falling_edges, load_waveforms, mean_over, run_measurement, settling_time
 
 COLUMNS = ("time", "clk_pin", "d_pin", "diff", "vgate", "vcas")
 BAND_A = 0.5 * 2 * 4e-3 / 1023     # half an LSB of the differential output current
@@ -17,19 +16,7 @@ def say(text):
 
 
 def load(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file at {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} has {data.shape[0]} rows or values that are not finite")
-    waves = {name: data[:, header.index(name)] for name in COLUMNS}
-    keep = np.concatenate(([True], np.diff(waves["time"]) > 0))
-    return {name: wave[keep] for name, wave in waves.items()}
+    return load_waveforms(path, COLUMNS)
 
 
 def measure(path):

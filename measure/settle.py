@@ -20,12 +20,12 @@ def say(text):
     print(f"settle: {text}", flush=True)
 
 
-def load_waveforms(path):
+def load_waveforms(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file at {path}")
     with open(path) as handle:
         header = handle.readline().split()
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise MeasureError(f"{path} lacks the columns {', '.join(missing)} (header: {' '.join(header) or 'empty'})")
     try:
@@ -36,7 +36,7 @@ def load_waveforms(path):
         raise MeasureError(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns, expected {len(header)} columns and at least 10 rows")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds values that are not finite")
-    waves = {name: data[:, header.index(name)] for name in COLUMNS}
+    waves = {name: data[:, header.index(name)] for name in columns}
 
     # Drop repeated time points, which ngspice writes at breakpoints
     keep = np.concatenate(([True], np.diff(waves["time"]) > 0))
