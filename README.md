@@ -85,6 +85,7 @@ listed in signoff/pending.
 | loop_gain at −40 and 85 °C, 1.71 and 1.89 V | ≥ 60 dB | 74.7 to 79.1 | 76.5 to 80.0 | 71.8 to 77.8 | opamp |
 | regulation (sense − iref) at the same ends | ±1 mV | 0.45 to 0.60 | 0.49 to 0.65 | 0.38 to 0.62 | opamp |
 | carry_gap: compared share, calibration less conversion, at the same ends | ±0.1 LSB | −0.045 to −0.024 | −0.068 to −0.027 | −0.031 to −0.020 | carry |
+| carry_share: the compared share in conversion, at the same ends | 240 to 260 µA | 249.0 to 249.3 | 249.1 to 249.3 | 249.0 to 249.2 | carry |
 | startup: vgate within 1% after the ramp | ≤ 5 µs | 1.39 µs | 1.82 µs | 1.07 µs | startup |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
 
@@ -153,7 +154,7 @@ Slow and hot at 1.71 V is the headroom corner of the current cells. There the re
 share once fell 0.28 LSB below its value in conversion, because resistor drops placed M1's drain and
 nref. A follower of vgate now places M1's drain, the splitter legs run at a lower overdrive (w=5 l=4),
 and the leg switches are low-threshold devices (doc/failures.rst). The carry testbench
-(benches/carry.sp) holds the gap to 0.1 LSB, and the opamp testbench holds the loop gain to 60 dB and
+(benches/carry.sp) holds the gap to 0.1 LSB, with the share itself between 240 and 260 µA, and the opamp testbench holds the loop gain to 60 dB and
 the regulation error (sense less iref) to 1 mV, each at the temperature and supply ends of every
 corner. `make crossings` runs the short testbenches at the crossings of the specification's ranges,
 and the linearity testbench at the headroom corner and with the two supplies apart.
@@ -289,7 +290,7 @@ calibration and 35,000 to 43,000 of DC sweeps, against the 130,000 aimed at in a
 sweeps. They solve 2,440 points at 13-code search windows, each with a make-before-break step, at 6 to
 8 iterations a step. Straight steps cost 35,000 iterations at tt, but at ss_cold they ran out of
 iterations at every code where splitter leg 0 turns off (232,425 iterations for one sweep), so the half
-steps were kept. The slowest linearity sample took 14.4 CPU minutes against its limit of 45, and the
+steps were kept. The slowest linearity sample took 14.4 CPU minutes against its limit of 30, and the
 slowest converter run 18 against its 50.
 
 Where the calibration's timepoints go (tt sample 2, whole calibration deck): ngspice accepted 18,300 and
