@@ -251,7 +251,7 @@ testbenches fail when ngspice reports that the image could not be opened.
 
 ## Simulation cost
 
-CI wall time on a clean clone of commit 4e0b009: 18 min (1,088 s) on 8 cores, and 128.0 CPU minutes.
+CI wall time on a clean clone of commit 73f4ee9: 18 min (1,105 s) on 8 cores, and 127.9 CPU minutes.
 
 CI must finish within 120 minutes on a machine with only 2 cores, so it must stay under 170 CPU
 minutes as well as under 60 minutes on 8 cores. `.ci/run` ends by printing its wall time and its CPU
@@ -260,7 +260,10 @@ clean-clone CI run of commit 3458854, on 8 cores with nothing else running for m
 1,309 s (22 minutes) and 151.6 CPU minutes, against 30.7 minutes and 207 CPU minutes for commit
 e6a5df4 before the cost levers and the drawn array. The clean-clone run of commit 4e0b009, which mends that fault patch, gave the same figures and
 Newton iterations, caught both planted faults and ended SIGNOFF OPEN (only the rows of signoff/pending
-open) and SIGNOFF PASS for the array, in 1,088 s (18 minutes) and 128.0 CPU minutes.
+open) and SIGNOFF PASS for the array, in 1,088 s (18 minutes) and 128.0 CPU minutes. The run of
+commit 73f4ee9, which adds the carry_share row, one entry point for the settle and array-step
+measurements and the linearity time limit of 30 minutes, gave the same figures in 1,105 s and 127.9
+CPU minutes.
 
 ngspice's own counts (`rusage all`) of one run of each testbench. The CI rows come from the run of
 commit 3458854, with three to twelve simulations sharing the 8 cores; the others name their run.
