@@ -193,6 +193,8 @@ module tb_logic;
         checks++;
         if (margin < TIE_UA)
             fail($sformatf("%s puts a SAR trial %.4f uA from a tie", path, margin));
+        else
+            $display("  closest SAR trial %.3f uA from a tie", margin);
 
         // Build the table from the partial sums
         sum = 0;
