@@ -6,7 +6,7 @@ CONFIG := signoff/ebecal.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: all deps logic layout layout-picture array-sigma tables code test converter converter-clocked crossings drift \
-        signoff clean
+        datasheet-plots signoff clean
 
 all: logic
 
@@ -126,6 +126,11 @@ drift: deps logic layout
 	for log in build/signoff/drift_*/spec/drift_*/*/command.log; do \
 	  echo "== $$log"; grep -E '^(inl|dnl|worst_carry|drift_sweep_temp|cal_cycles)' $$log; done; \
 	test $$hot$$cold = 00
+
+# datasheet's plots from the spec folder of a sign-off run, committed with their generator
+RUN ?= build/signoff/ebecal/spec
+datasheet-plots: deps
+	$(PYTHON) measure/plot_datasheet.py $(RUN) --out doc
 
 signoff: logic layout
 	signoff run -j $(JOBS) $(CONFIG)
