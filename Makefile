@@ -5,7 +5,7 @@ RTL := rtl/ebecal_pkg.sv rtl/ebecal_ctrl.sv rtl/ebecal_datapath.sv rtl/ebecal_lo
 CONFIG := signoff/ebecal.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps logic layout layout-picture array-sigma tables code test converter converter-clocked crossings drift \
+.PHONY: all deps logic flow layout layout-picture array-sigma tables code test converter converter-clocked crossings drift \
         signoff clean
 
 all: logic
@@ -28,6 +28,10 @@ build/logic/ebecal_cosim.vvp: $(RTL) benches/cosim/ebecal_cosim.sv
 build/logic/ebecal_logic.v: $(RTL) flow/synth.tcl
 	mkdir -p $(@D)
 	OUT=$@ TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl
+
+# logic placed and routed by the stock OpenROAD flow, with its violation count and slacks
+flow:
+	bash flow/flow.sh
 
 # drawn unit array
 layout: deps build/gds/ebecal_array.gds

@@ -1,0 +1,10 @@
+# Ebecal repair after CTS
+
+# Read the constraints against the built tree
+set ::clock_tree_built 1
+source $::env(EBECAL_SDC)
+
+# Repair setup and hold, then legalise
+repair_timing_helper
+detailed_placement
+check_placement -verbose
