@@ -9,11 +9,9 @@ results=$run/results/sky130hd/ebecal/base
 logs=$run/logs/sky130hd/ebecal/base
 export NUM_CORES=2
 
-flow_make() {
-    make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$run" "$@"
-}
+flow_make=(make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$run")
 setting() {
-    flow_make -s "print-$1" | sed -n "s/^$1: //p"
+    "${flow_make[@]}" -s "print-$1" | sed -n "s/^$1: //p"
 }
 
 # Start from an empty run folder
@@ -24,7 +22,7 @@ rm -rf logs objects reports results timing.log
 # Run the stock flow to detailed routing
 echo "flow: synthesis to detailed routing in $run"
 start=$(date +%s)
-if ! timeout 20m flow_make route > flow.log 2>&1; then
+if ! timeout 20m "${flow_make[@]}" route > flow.log 2>&1; then
     tail -n 30 flow.log
     echo "flow: the stock flow failed, see $run/flow.log"
     exit 1
@@ -39,7 +37,7 @@ if ! timeout 5m openroad -no_init -no_splash -threads "$NUM_CORES" -exit "$root/
     echo "flow: timing failed, see $run/timing.log"
     exit 1
 fi
-grep -E '^(slow|fast) ' timing.log
+grep -E '^(size|slow|fast) ' timing.log
 
 # Read the figures
 violations=$(sed -n 's/.*Number of violations = \([0-9][0-9]*\).*/\1/p' "$logs/5_2_route.log" | tail -n 1)
@@ -54,8 +52,7 @@ done
 
 # Report the run's cost
 times > cpu.txt
-read -r _ _ user system < <(tr '\n' ' ' < cpu.txt)
-echo "flow: $(( $(date +%s) - start )) s wall, $user user and $system system CPU time"
+echo "flow: $(( $(date +%s) - start )) s wall, $(awk 'NR == 2 {print $1 " user and " $2 " system"}' cpu.txt) CPU time"
 
 echo "route_violations = $violations"
 echo "setup_slack_ns = $setup"

@@ -23,13 +23,24 @@ read_spef routed.spef
 # Check the constraints
 check_setup -verbose
 
+# Report the block's size
+set block [ord::get_db_block]
+set cells 0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[$master getType] eq "CORE" && ![string match *decap* [$master getName]]} { incr cells }
+}
+set core [$block getCoreArea]
+puts [format "size %d cells, core %.2f by %.2f um" $cells \
+    [expr {[$core dx] / 1000.0}] [expr {[$core dy] / 1000.0}]]
+
 # Report the worst paths at each corner
 set setup_slack {}
 set hold_slack {}
 foreach corner {slow fast} {
     foreach {check side} {setup max hold min} {
         report_checks -path_delay $side -corner $corner -group_path_count 3 -format end
-        report_checks -path_delay $side -corner $corner -fields {slew cap fanout} -digits 3
+        report_checks -path_delay $side -corner $corner -sort_by_slack -fields {slew cap fanout} -digits 3
         set path [lindex [find_timing_paths -path_delay $side -corner $corner -sort_by_slack] 0]
         if {$path eq ""} { error "no $check path at the $corner corner" }
         set slack [sta::time_sta_ui [$path slack]]
