@@ -8,8 +8,8 @@ export VERILOG_FILES = $(addprefix $(EBECAL_ROOT)/rtl/,ebecal_pkg.sv ebecal_ctrl
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(EBECAL_ROOT)/flow/ebecal.sdc
 
-# Leave adders to ABC. cmp reaches total_error through the unit's error and the running sum, and the
-# kit's full adders take 0.9 ns a carry at the slow corner, which misses the 5 ns left after cmp by 6 ns.
+# Leave adders to ABC, because the kit's full adders take 0.9 ns a carry at the slow corner. With them
+# the path from cmp through the unit's error into total_error missed its 5 ns by 5.4 ns after repair.
 export ADDER_MAP_FILE :=
 
 # Repair at both Liberty corners

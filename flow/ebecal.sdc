@@ -30,8 +30,8 @@ set_output_delay {*}$dac_outside -clock_fall -min 0.0 [get_ports {therm* lsb* ca
 set_input_delay {*}$cal_outside -clock_fall -max 20.0 [get_ports cmp]
 set_input_delay {*}$cal_outside -clock_fall -min 0.0 [get_ports cmp]
 
-# Give the analog blocks 45 ns of the 50 ns cycle to settle before the comparator's next decision
-# edge, so the controller's outputs must be at the pins 5 ns after the rising edge.
+# The controller's outputs must reach the pins within 5 ns of the rising edge of clk_cal, which leaves
+# the buses 20 ns to settle before the comparator decides on the falling edge.
 set controller_outputs [get_ports {sel* ref_on swap cal_mode cal_done cal_error}]
 set_output_delay {*}$cal_outside -max 45.0 $controller_outputs
 set_output_delay {*}$cal_outside -min 0.0 $controller_outputs
