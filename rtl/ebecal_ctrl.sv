@@ -38,6 +38,9 @@ module ebecal_ctrl
     logic [2:0]                    bit_index;   // bit whose trial is on the buses
     logic                          pending;     // a trial waits for its decision
     logic [CODE_BITS-1:0]          first_code;  // result of the direct search
+    logic [CODE_BITS-1:0]          last_code;   // result of the swapped search
+    logic [3:0]                    last_slot;   // slot whose error is summed in this cycle
+    logic                          summing;     // last_code waits to be summed
     logic signed [ERR_BITS-1:0]    unit_error [UNITS];
     logic signed [SUM_BITS-1:0]    total_error; // D_15
     logic signed [SUM_BITS-1:0]    partial;     // D_m while the table is written
@@ -49,12 +52,15 @@ module ebecal_ctrl
     wire [CODE_BITS-1:0] trial_bit = CODE_BITS'(1) << bit_index;
     wire [CODE_BITS-1:0] resolved = (pending && above) ? (sar_code & ~trial_bit) : sar_code;
 
-    // centred error of the unit just searched, in LSB/4
-    wire signed [ERR_BITS-1:0] sum_codes = ERR_BITS'({1'b0, first_code}) + ERR_BITS'({1'b0, resolved});
+    // centred error of the unit searched last, in LSB/4
+    // cmp is valid only 5 ns before the edge that takes the last decision, too late for the sums, so the
+    // decision is registered in last_code and summed in the next cycle, while the next search starts.
+    wire signed [ERR_BITS-1:0] sum_codes = ERR_BITS'({1'b0, first_code}) + ERR_BITS'({1'b0, last_code});
     wire signed [ERR_BITS-1:0] new_error = ERR_BITS'(126) - sum_codes;
+    wire signed [SUM_BITS-1:0] total_now = summing ? total_error + SUM_BITS'(new_error) : total_error;
 
     // table entry K_m = 64 + floor(D_15 / 2) - D_m, then clamped
-    wire signed [SUM_BITS-1:0] half_total = total_error >>> 1;
+    wire signed [SUM_BITS-1:0] half_total = total_now >>> 1;
     wire signed [SUM_BITS-1:0] raw_entry = SUM_BITS'(64) + half_total - partial;
     wire clamp_low  = raw_entry < 0;
     wire clamp_high = raw_entry > 127;
@@ -68,6 +74,9 @@ module ebecal_ctrl
             bit_index   <= 3'd6;
             pending     <= 1'b0;
             first_code  <= '0;
+            last_code   <= '0;
+            last_slot   <= '0;
+            summing     <= 1'b0;
             sar_code    <= MID;
             total_error <= '0;
             partial     <= '0;
@@ -81,6 +90,13 @@ module ebecal_ctrl
             for (int i = 0; i < UNITS; i++) unit_error[i] <= '0;
             for (int i = 0; i < 16; i++) table_q[i] <= MID;
         end else begin
+            // sum the error of the unit searched last
+            summing <= 1'b0;
+            if (summing) begin
+                unit_error[last_slot] <= new_error;
+                total_error           <= total_now;
+            end
+
             case (state)
                 // route the first unit and the reference to the buses
                 START: begin
@@ -104,8 +120,9 @@ module ebecal_ctrl
                         bit_index  <= 3'd6;
                         sar_code   <= MID;
                     end else begin
-                        unit_error[slot] <= new_error;
-                        total_error      <= total_error + SUM_BITS'(new_error);
+                        last_code        <= resolved;
+                        last_slot        <= slot;
+                        summing          <= 1'b1;
                         orient           <= 1'b0;
                         swap             <= 1'b0;
                         bit_index        <= 3'd6;
