@@ -396,9 +396,9 @@ def step_parameters(folder, includes, init):
     times = settling_times(areas)
 
     # midcode glitch on the 50 ohm load, against a step at its last midpoint crossing
-    table = np.loadtxt(folder / "model_step.txt", skiprows=1, ndmin=2)
+    table = np.loadtxt(folder / "model_step.txt", skiprows=1, ndmin=2)[:, [0, 2]]
     try:
-        glitch, _ = glitch_area(table[:, 0], table[:, 2] * LOAD_OHM, edges[4] * 1e-9, (edges[4] + CLOCK_NS) * 1e-9,
+        glitch, _ = glitch_area(table[:, 0], table[:, 1] * LOAD_OHM, edges[4] * 1e-9, (edges[4] + CLOCK_NS) * 1e-9,
                                 levels[3] * 1e-6 * LOAD_OHM, levels[4] * 1e-6 * LOAD_OHM)
     except MeasureError as error:
         raise MeasurementError(str(error)) from None
@@ -485,9 +485,11 @@ def main():
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     init = start_up(folder)
 
-    # simulate the blocks
-    params, dc_cost = dc_parameters(folder, includes, init)
-    times, step_cost = step_parameters(folder, includes, init)
+    # simulate the blocks, each deck in its own folder
+    for name in ("dc", "step"):
+        (folder / name).mkdir(exist_ok=True)
+    params, dc_cost = dc_parameters(folder / "dc", includes, init)
+    times, step_cost = step_parameters(folder / "step", includes, init)
     lines = [f"{key} {value:.6f}" for key, value in times.items()]
     lines.append(f"step_extracted {int(array_source() == 'extracted')}")
     with open(params, "a") as handle:

@@ -50,6 +50,7 @@ module ebecal_model (
     string seen_keys [$];
     string single_keys [11] = '{"ref_cal_ua", "cmp_offset_ua", "ref_conv_ua", "load_ohm", "unit_on_ns", "unit_off_ns",
                                 "binary_on_ns", "binary_off_ns", "glitch_pvs", "array_extracted", "step_extracted"};
+    // The parser's queues live here, because Icarus 13 crashes on a queue local to an automatic task.
     string words [$];
     real   values [$];
 

@@ -80,7 +80,6 @@ module ebecal_model_tb;
             cycles++;
         end
         if (!cal_done) $fatal(1, "model_tb: no cal_done within %0d cycles of clk_cal", cycles);
-        $display("cal_cycles = %0d", cycles);
         $display("cal_error = %0d", cal_error);
         for (int slot = 0; slot < 15; slot++)
             $display("ebecal_unit_error %0d %0d %0d", slot, ebecal_pkg::seq(4'(slot)),
