@@ -208,14 +208,15 @@ def cell_currents(points, table):
     return figures
 
 
-def array_source():
-    """'extracted' when signoff's netlist holds the drawn array's extraction, else 'schematic'."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    body = re.search(r"(?msi)^\.subckt\s+ebecal_array\b.*?^\.ends", netlist)
-    if not body:
-        raise MeasurementError(f"{os.environ['SIGNOFF_NETLIST']}: no ebecal_array")
-    schematic = len(re.findall(r"(?mi)^\s*x\S*\s", body[0])) < 150
-    return "schematic" if schematic else "extracted"
+def array_source(includes):
+    """'extracted' when the netlist among the includes holds the drawn array's extraction, else 'schematic'."""
+    for path in includes:
+        text = Path(path).read_text(errors="replace")
+        body = re.search(r"(?msi)^\.subckt\s+ebecal_array\b.*?^\.ends", text)
+        if body:
+            # the schematic writes 95 instances, the extraction one device a finger
+            return "schematic" if len(re.findall(r"(?mi)^\s*[xm]\S*\s", body[0])) < 150 else "extracted"
+    raise MeasurementError(f"none of {', '.join(map(str, includes))} defines ebecal_array")
 
 
 def check_sane(figures):
@@ -250,6 +251,7 @@ def dc_parameters(folder, includes, init):
     analyses = re.split(r"(?m)^.*ns_start_done.*$", text)
     if len(analyses) != 2:
         raise MeasurementError("the DC log does not mark the end of its start point")
+    say(f"start point solved with {fallbacks(analyses[0])} fallbacks to gmin, source or transient stepping")
     steppings = fallbacks(analyses[1])
     if steppings:
         raise MeasurementError(f"the DC analyses fell back to gmin, source or transient stepping {steppings} times")
@@ -279,7 +281,7 @@ def dc_parameters(folder, includes, init):
     say(f"unit {SEARCH_UNIT} less the reference share: {balance:+.4f} uA from the crossings, "
         f"{predicted:+.4f} uA from the currents")
 
-    source = array_source()
+    source = array_source(includes)
     values = {
         "unit_cal_ua": figures["unit bus"],
         "ref_cal_ua": [figures["share bus"]],
@@ -305,7 +307,6 @@ def dc_parameters(folder, includes, init):
     path.write_text("\n".join(lines) + "\n")
     say(f"wrote {path}")
     return path, {"dc_iterations": sum(counts), "dc_cpu_s": cpu}
-
 
 
 # step transient
@@ -491,7 +492,7 @@ def main():
     params, dc_cost = dc_parameters(folder / "dc", includes, init)
     times, step_cost = step_parameters(folder / "step", includes, init)
     lines = [f"{key} {value:.6f}" for key, value in times.items()]
-    lines.append(f"step_extracted {int(array_source() == 'extracted')}")
+    lines.append(f"step_extracted {int(array_source(includes) == 'extracted')}")
     with open(params, "a") as handle:
         handle.write("# settling from the step transient\n" + "\n".join(lines) + "\n")
     for key, value in times.items():
