@@ -49,7 +49,9 @@ Rtail xcells.xcmp.ltail vssa 1meg
 
 * Newton iterations a point and tolerance
 * The currents are read to 0.01 LSB/4 (10 nA) out of a few mA on each output, so reltol is 1e-6.
-.option itl2=100 reltol=1e-6 bypass=1
+* Bypass is left off. With it, ss_cold sample 2 jumped to a solution with the buses near ground where
+* every calibration DAC bit changes (code 63 to 64), and its start point took 47 gmin steps.
+.option itl2=100 reltol=1e-6
 
 .control
 set wr_singlescale

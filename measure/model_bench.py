@@ -504,6 +504,10 @@ def main():
         if line.startswith("ebecal_model:"):
             print(line)
     errors, table, spec_table = model_report(text)
+    flag = re.findall(r"(?m)^cal_error = ([01])\s*$", text)
+    if not flag:
+        raise MeasurementError("the model's log has no cal_error line; did calibration end?")
+    print(f"cal_error = {flag[-1]}")
     print("unit errors by slot (LSB/4): " + " ".join(f"{error:+d}" for error in errors))
     print("table K0 to K15: " + " ".join(map(str, table)))
     print("specification's table K0 to K15: " + " ".join(map(str, spec_table)))
