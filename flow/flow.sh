@@ -22,7 +22,7 @@ rm -rf logs objects reports results timing.log
 # Run the stock flow to detailed routing
 echo "flow: synthesis to detailed routing in $run"
 start=$(date +%s)
-if ! timeout 20m "${flow_make[@]}" route > flow.log 2>&1; then
+if ! "${flow_make[@]}" route > flow.log 2>&1; then
     tail -n 30 flow.log
     echo "flow: the stock flow failed, see $run/flow.log"
     exit 1
@@ -32,7 +32,7 @@ fi
 echo "flow: extraction and timing of the routed block"
 export EBECAL_ROUTED=$results/5_route.odb EBECAL_SDC=$root/flow/ebecal.sdc
 export SLOW_LIB_FILES=$(setting SLOW_LIB_FILES) FAST_LIB_FILES=$(setting FAST_LIB_FILES) RCX_RULES=$(setting RCX_RULES)
-if ! timeout 5m openroad -no_init -no_splash -threads "$NUM_CORES" -exit "$root/flow/timing.tcl" > timing.log 2>&1; then
+if ! openroad -no_init -no_splash -threads "$NUM_CORES" -exit "$root/flow/timing.tcl" > timing.log 2>&1; then
     tail -n 30 timing.log
     echo "flow: timing failed, see $run/timing.log"
     exit 1

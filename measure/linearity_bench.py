@@ -33,6 +33,9 @@ ANALYSES = 5
 # within 20 ppm (CI read under 1.1 ppm).
 START_AGREEMENT_V = 1e-4
 START_AGREEMENT_PPM = 20
+# INL before calibration is the draw's fingerprint in the model's DC deck: another draw moves it by
+# about an LSB, so the model's must lie within 0.05 LSB of the sweep's.
+SAME_DRAW_INL_LSB = 0.05
 
 FALLBACKS = r"(?mi)^.*(starting (dynamic |true )?gmin stepping|starting source stepping|transient op started)"
 
@@ -356,6 +359,25 @@ def main():
               f"DC crossings {pair[0]:.2f} and {pair[1]:.2f}, distance {distance:+.2f}")
     print(f"trim_error_codes = {worst:.3f}")
 
+    # calibrate the model on this draw's block parameters
+    # The model testbench takes its deck helpers from this file, so it is imported only here.
+    from model_bench import dc_parameters, static_figures
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    model_params, model_cost = dc_parameters(model_folder, includes, init)
+    model = static_figures(model_params, model_folder)
+    print(f"model_inl_before_lsb = {model['inl_before']:.4f}")
+    print(f"model_inl_after_lsb = {model['inl_after']:.4f}")
+    print(f"model_dnl_after_lsb = {model['dnl_after']:.4f}")
+    print("model_unit_errors = " + " ".join(f"{error:+d}" for error in model["unit_errors"]))
+    print("unit_errors = " + " ".join(f"{errors[slot]:+d}" for slot in range(UNITS)))
+    if abs(model["inl_before"] - inl_before) > SAME_DRAW_INL_LSB:
+        raise MeasurementError(f"the model's DC deck drew another mismatch: INL before calibration "
+                               f"{model['inl_before']:.4f} LSB against the sweep's {inl_before:.4f}")
+    print(f"model_trim_differences = {sum(model['unit_errors'][slot] != errors[slot] for slot in range(UNITS))}")
+    print(f"inl_model_signed_lsb = {model['inl_after'] - inl_after:+.4f}")
+    print(f"inl_model_error_lsb = {abs(model['inl_after'] - inl_after):.4f}")
+
     # report the simulation cost
     print(f"calibration_timepoints = {calibration['timepoints']:.0f}")
     print(f"calibration_iterations = {calibration['iterations']:.0f}")
@@ -365,6 +387,8 @@ def main():
     print(f"sweep_steps = {2 * 3 + 2 * (2 * UNITS * width - 1) + 2 * 2048 - 1}")
     print(f"sweep_iterations = {iterations}")
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
+    print(f"model_dc_iterations = {model_cost['dc_iterations']}")
+    print(f"model_dc_cpu_s = {model_cost['dc_cpu_s']:.1f}")
 
     # sweep at the other temperature end, for the recalibration rule
     if arguments.sweep_temp is not None:
