@@ -8,8 +8,7 @@ export VERILOG_FILES = $(addprefix $(EBECAL_ROOT)/rtl/,ebecal_pkg.sv ebecal_ctrl
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(EBECAL_ROOT)/flow/ebecal.sdc
 
-# Leave adders to ABC, because the kit's full adders take 0.9 ns a carry at the slow corner. With them
-# the path from cmp through the unit's error into total_error missed its 5 ns by 5.4 ns after repair.
+# Leave adders to ABC, because the kit's full adders take 0.9 ns a carry at the slow corner.
 export ADDER_MAP_FILE :=
 
 # Repair at both Liberty corners
