@@ -290,3 +290,41 @@ Calibration cost of some samples on the extracted array
    array. The old resistor in place of the follower that places M1's drain still took 10,252.
    Fix: an absolute current tolerance of 0.1 nA and a voltage tolerance of 10 uV ([spice] options),
    at which the same window took 2,590 iterations; a gmin of 1e-10 took 5,822.
+
+Device bypass in the model's DC deck
+   With bypass on, the model's DC deck jumped to a wrong solution at ss_cold sample 2 where the search
+   code passes from 63 to 64 (both buses near ground, 169 mA on outp), and its start point took 47
+   gmin steps. The current check of the deck failed the run. The deck runs without bypass, and its start
+   point then needs no gmin step.
+
+Model step transient too short
+   The step deck first ended at 27.0 ns, before the last clk_dac period closed, because the clock edges
+   at the pin fall 0.05 ns after the source's. It runs to 27.5 ns. A relative tolerance of 1e-4 in place
+   of 1e-5 cut its Newton iterations from 12,781 to 7,900 and moved the settling areas by less than 1 ps.
+
+Icarus and the parameter file
+   In Icarus 13 a case statement on strings never matches, the escape "\r" in a string literal is read
+   as the letter r (which turned ref_cal_ua into ef_cal_ua), and a queue local to an automatic task or a
+   string'(byte) concatenation crashes vvp. The model and the logic testbench compare strings with ==,
+   test whitespace by byte code, and keep their queues at module level.
+
+Logic testbench reset from time zero
+   A reset input declared low from time zero gives no falling edge, so the asynchronous reset never
+   acted. The logic testbench starts rst_n unknown and then drives it low. Its first check of the
+   cal_done handover also raced clk_dac edges that fell within 1 ns of clk_cal edges, so clk_dac runs
+   0.5 ns off clk_cal and cal_done is read 0.1 ns after each edge.
+
+Full adders in the flow
+   With the kit's full adder cells, which take about 0.9 ns a carry at the slow corner, the path from
+   cmp into the controller's total missed setup by 5.4 ns after repair, and global routing then stopped
+   with GRT-0116 after a long timing repair. Adders are left to ABC (ADDER_MAP_FILE empty in
+   flow/config.mk).
+
+The comparator's decision in the controller's sum
+   cmp is valid 20 ns after the falling edge of clk_cal, 5 ns before the rising edge that takes it. The
+   controller added the swapped search's last decision into the unit's error and into the 13-bit total
+   in that cycle, which missed setup by 0.88 ns at the slow corner with the 5% derate. Forming both
+   outcomes ahead of cmp and selecting one with it did not help, because ABC merged the two adders into
+   one with cmp as its carry in (-1.02 ns). The decision is now registered and summed in the next
+   cycle, while the next search starts, and the table's first entry takes the pending sum, so the
+   sequence keeps its 228 cycles. The worst setup slack is then 0.102 ns, on the datapath.
