@@ -22,9 +22,21 @@ Vmn holdn outn 0
 Vstep step 0 0
 
 * comparator clock high, so that the latch rests in its reset phase
+* In the threshold transients clk_cmp falls at 27 ns through a kit buffer, as the core's clock gate drives it.
 .param orient=0
 Vswap swap 0 {orient * vdd}
-Vclk_cmp clk_cmp 0 {vdd}
+Vclk_cmp clk_cmp_source 0 dc {vdd} pulse({vdd} 0 27n 0.2n 0.2n 24.8n 50n)
+Rclk_cmp clk_cmp_source clk_cmp_in 50
+Xclk_cmp clk_cmp_in vssa vssa vdda vdda clk_cmp sky130_fd_sc_hd__buf_2
+
+* trial step on the buses for the threshold transients, off in every DC analysis
+* Vlevel is added to bus_u - bus_r in uA, and Vprevious is the previous trial's level less the tested one.
+* The step follows the rising edge of clk_cal by 2 ns, as the calibration DAC switches move it.
+Vlevel level 0 0
+Vprevious previous 0 0
+Vtrial trial 0 pwl(0 0 1.5n 0 2.5n 1)
+Btrial_u xcells.bus_u 0 i = 0.5e-6 * (v(level) + v(previous) * (1 - v(trial)))
+Btrial_r xcells.bus_r 0 i = -0.5e-6 * (v(level) + v(previous) * (1 - v(trial)))
 
 * start of each analysis
 * The first analysis starts from the levels of tt, and every later one from the levels that it solved.
@@ -55,7 +67,11 @@ Rtail xcells.xcmp.ltail vssa 1meg
 
 .control
 set wr_singlescale
-save v(step) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb) v(xcells.bus_u) v(xcells.bus_r) v(xcells.vgate)
+setplot const
+let point = 0
+let center = 0
+let above = 0
+save v(step) v(cmp) v(vdda) i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb) v(xcells.bus_u) v(xcells.bus_r) v(xcells.vgate)
 + v(xcells.vcas) v(xcells.vsplit) v(xcells.sense) v(xcells.vbn) v(xcells.xopamp.out1) v(xcells.xopamp.tail)
 + v(xcells.xopamp.mir) v(xcells.xbias.pbias) v(xcells.xbias.cas_src) v(xcells.xbias.split_src) v(xcells.xbias.src)
 + v(xcells.nref) v(iref)
@@ -111,12 +127,102 @@ let level = v(xcells.bus_r)[$&mid_step]
 alterparam bus_r_level = $&level
 rusage totiter
 
+* comparator threshold in the direct orientation
+* Take the search point nearest the crossing, find the DC crossing of prea - preb in Vlevel there, and
+* bisect the transient decision around it. Loop values live in the const plot, so each analysis is
+* destroyed once its figures are copied there.
+meas dc crossing_step when v(xcells.xcmp.prea)=v(xcells.xcmp.preb)
+let const.point = 2 * floor(crossing_step / 2 + 0.5)
+destroy all
+alter vstep dc = $&point
+dc vlevel -$&trim_span_ua $&trim_span_ua $&trim_step_ua
+meas dc trim_crossing when v(xcells.xcmp.prea)=v(xcells.xcmp.preb)
+let const.center = trim_crossing
+destroy all
+echo threshold_dc 0 $&point $&center
+* Free the latch tail and loosen reltol to 1e-4 for the transients. At 1e-3 the threshold moved by
+* 0.07 code, and 1e-5 agreed with 1e-4 within one bisection step at three times the cost.
+alter rtail = 1e12
+alter vprevious dc = $&previous_ua
+option reltol=1e-4
+let low = center - $&window_ua
+let high = center + $&window_ua
+let trial = 0
+while trial lt $&trials
+  let middle = 0.5 * (low + high)
+  alter vlevel dc = $&middle
+  tran 1n 33n 0 2n
+  meas tran decision find v(cmp) at=33n
+  let const.above = (decision gt 0.5 * v(vdda)[0]) ne 0
+  destroy all
+  if above
+    let high = middle
+  else
+    let low = middle
+  end
+  let trial = trial + 1
+end
+let turn = 0.5 * (low + high)
+echo threshold_transient 0 $&turn
+rusage traniter
+rusage tranpoints
+rusage trantime
+alter vlevel dc = 0
+alter vprevious dc = 0
+alter vstep dc = 0
+alter rtail = 1meg
+option reltol=1e-6
+
 * swapped search of the same unit
 alterparam orient=1
 reset
 dc vstep 0 $&direct_last 1
 wrdata model_swapped.txt i(vmp) i(vmn) v(xcells.xcmp.prea) v(xcells.xcmp.preb) v(xcells.bus_u) v(xcells.bus_r)
 rusage totiter
+
+* comparator threshold in the swapped orientation
+* Take the search point nearest the crossing, find the DC crossing of prea - preb in Vlevel there, and
+* bisect the transient decision around it. Loop values live in the const plot, so each analysis is
+* destroyed once its figures are copied there.
+meas dc crossing_step when v(xcells.xcmp.prea)=v(xcells.xcmp.preb)
+let const.point = 2 * floor(crossing_step / 2 + 0.5)
+destroy all
+alter vstep dc = $&point
+dc vlevel -$&trim_span_ua $&trim_span_ua $&trim_step_ua
+meas dc trim_crossing when v(xcells.xcmp.prea)=v(xcells.xcmp.preb)
+let const.center = trim_crossing
+destroy all
+echo threshold_dc 1 $&point $&center
+alter rtail = 1e12
+alter vprevious dc = $&previous_ua
+option reltol=1e-4
+let low = center - $&window_ua
+let high = center + $&window_ua
+let trial = 0
+while trial lt $&trials
+  let middle = 0.5 * (low + high)
+  alter vlevel dc = $&middle
+  tran 1n 33n 0 2n
+  meas tran decision find v(cmp) at=33n
+  let const.above = (decision gt 0.5 * v(vdda)[0]) ne 1
+  destroy all
+  if above
+    let high = middle
+  else
+    let low = middle
+  end
+  let trial = trial + 1
+end
+let turn = 0.5 * (low + high)
+echo threshold_transient 1 $&turn
+rusage traniter
+rusage tranpoints
+rusage trantime
+alter vlevel dc = 0
+alter vprevious dc = 0
+alter vstep dc = 0
+alter rtail = 1meg
+option reltol=1e-6
 
 * single cells on the held outputs
 alterparam orient=0

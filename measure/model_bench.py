@@ -43,6 +43,14 @@ DROP_OTHER = 0.1
 # calibration: 14 units on outn
 DROP_CAL_OUTN = 14 * UNIT_UA * 1e-6 * LOAD_OHM
 
+# comparator threshold transients, in uA of bus_u - bus_r (one code is 2 * LSB/4 between the buses)
+CODE_UA = LSB_UA / 2
+TRIM_SPAN_UA = 2.5
+TRIM_STEP_UA = 0.25
+THRESHOLD_WINDOW_UA = 2.5
+THRESHOLD_TRIALS = 8
+PREVIOUS_UA = -CODE_UA
+
 # a unit or the reference share further than this from its design value means a wrong operating point
 SANE_FRACTION = 0.15
 
@@ -180,6 +188,51 @@ def search_polarity(direct, swapped):
     return 1 if slopes[0] > 0 else -1
 
 
+def thresholds(text):
+    """DC and transient thresholds of the comparator in each orientation from the DC log, in uA.
+
+    The deck bisects the transient decision within THRESHOLD_WINDOW_UA of its own DC crossing, so a
+    threshold within one bisection step of the window's edge lies outside it."""
+    found = {}
+    for orientation in (0, 1):
+        static = re.findall(rf"(?m)^threshold_dc {orientation} (\S+) (\S+)\s*$", text)
+        dynamic = re.findall(rf"(?m)^threshold_transient {orientation} (\S+)\s*$", text)
+        if len(static) != 1 or len(dynamic) != 1:
+            raise MeasurementError(f"the DC log holds {len(static)} DC and {len(dynamic)} transient thresholds of "
+                                   f"orientation {orientation}, expected one of each")
+        try:
+            values = [float(static[0][1]), float(dynamic[0])]
+        except ValueError:
+            raise MeasurementError(f"orientation {orientation}: the thresholds {static[0][1]} and {dynamic[0]} "
+                                   "are not numbers") from None
+        if not all(np.isfinite(values)):
+            raise MeasurementError(f"orientation {orientation}: a threshold is not finite")
+        step = 2 * THRESHOLD_WINDOW_UA / 2 ** THRESHOLD_TRIALS
+        if abs(values[1] - values[0]) > THRESHOLD_WINDOW_UA - step:
+            raise MeasurementError(f"orientation {orientation}: the transient threshold {values[1]:+.3f} uA lies at "
+                                   f"the edge of the window around the DC crossing {values[0]:+.3f} uA")
+        found[orientation] = values
+    return found
+
+
+def transient_cost(text):
+    """Newton iterations, timepoints and seconds of the threshold transients, summed over both orientations.
+
+    Each orientation's figures count from the reset before its search, and only the thresholds run
+    transients."""
+    figures = {}
+    for name, label in (("iterations", "Transient iterations"), ("timepoints", "Transient timepoints"),
+                        ("seconds", "Transient analysis time")):
+        found = re.findall(rf"(?m)^{label}\s*=\s*(\S+)\s*$", text)
+        if len(found) < 2:
+            raise MeasurementError(f"the DC log holds {len(found)} lines of {label.lower()}, expected one an orientation")
+        try:
+            figures[name] = sum(float(value) for value in found)
+        except ValueError:
+            raise MeasurementError(f"the DC log's {label.lower()} are not numbers: {found}") from None
+    return figures
+
+
 def differential_at(code, cells):
     """P(k) - N(k) of the calibration DAC in uA at a fractional code, interpolated between whole codes."""
     def at(whole):
@@ -245,9 +298,12 @@ def dc_parameters(folder, includes, init):
               f".csparam direct_last={2 * (len(searches) - 1)}",
               f".csparam mid_step={2 * SEARCH_CODES.index(SEARCH_MID)}",
               f".csparam cells_first={first_cell}",
-              f".csparam cells_last={first_cell + 2 * (len(cells) - 1)}"]
-    say(f"DC run: {len(searches)} search points in each orientation and {len(cells)} single-cell points")
-    text, cpu = ngspice(compose(DC_DECK, folder, includes, params), init)
+              f".csparam cells_last={first_cell + 2 * (len(cells) - 1)}",
+              f".csparam trim_span_ua={TRIM_SPAN_UA} trim_step_ua={TRIM_STEP_UA}",
+              f".csparam window_ua={THRESHOLD_WINDOW_UA} trials={THRESHOLD_TRIALS} previous_ua={PREVIOUS_UA:.4f}"]
+    say(f"DC run: {len(searches)} search points in each orientation and {len(cells)} single-cell points, "
+        f"and {THRESHOLD_TRIALS} threshold transients in each orientation")
+    text, cpu = ngspice(compose(DC_DECK, folder, includes + [kit_cells(folder)], params), init)
     analyses = re.split(r"(?m)^.*ns_start_done.*$", text)
     if len(analyses) != 2:
         raise MeasurementError("the DC log does not mark the end of its start point")
@@ -281,12 +337,26 @@ def dc_parameters(folder, includes, init):
     say(f"unit {SEARCH_UNIT} less the reference share: {balance:+.4f} uA from the crossings, "
         f"{predicted:+.4f} uA from the currents")
 
+    # dynamic part of the comparator threshold
+    # The transients decide at the falling edge 25 ns after the bus step, and their threshold differs from
+    # the DC crossing of prea - preb by the latch's own offset, kickback and the residue of the step. The
+    # part is measured in the sample's own cells, because another draw of the latch pair moves it by
+    # about a code.
+    found = thresholds(text)
+    dynamic = [found[orientation][1] - found[orientation][0] for orientation in (0, 1)]
+    for orientation, name in enumerate(("direct", "swapped")):
+        say(f"{name}: the decision turns at {found[orientation][1]:+.3f} uA of bus_u - bus_r, the DC crossing "
+            f"lies at {found[orientation][0]:+.3f} uA, dynamic part {dynamic[orientation]:+.3f} uA "
+            f"({dynamic[orientation] / CODE_UA:+.3f} code)")
+    threshold_cost = transient_cost(text)
+
     source = array_source(includes)
     values = {
         "unit_cal_ua": figures["unit bus"],
         "ref_cal_ua": [figures["share bus"]],
         "caldac_cal_ua": caldac_cal,
         "cmp_offset_ua": [offset],
+        "cmp_dynamic_ua": dynamic,
         "unit_conv_ua": figures["unit high"],
         "unit_conv_low_ua": figures["unit low"],
         "leg_conv_ua": figures["leg high"],
@@ -306,7 +376,8 @@ def dc_parameters(folder, includes, init):
     path = folder / "model_params.txt"
     path.write_text("\n".join(lines) + "\n")
     say(f"wrote {path}")
-    return path, {"dc_iterations": sum(counts), "dc_cpu_s": cpu}
+    return path, {"dc_iterations": sum(counts), "dc_cpu_s": cpu, "threshold_iterations": threshold_cost["iterations"],
+                  "threshold_timepoints": threshold_cost["timepoints"], "threshold_cpu_s": threshold_cost["seconds"]}
 
 
 # step transient

@@ -25,6 +25,8 @@ module ebecal_model (
     real ref_cal_ua;
     real caldac_cal_ua [CAL_BITS];
     real cmp_offset_ua;
+    // transient threshold less the DC crossing, in bus_u - bus_r, direct and swapped
+    real cmp_dynamic_ua [2];
     real unit_conv_ua [UNITS];      // on an output drop_high_v below vdda
     real unit_conv_low_ua [UNITS];  // on an output drop_low_v below vdda
     real leg_conv_ua [LEGS];
@@ -84,7 +86,7 @@ module ebecal_model (
         if (key == "unit_cal_ua" || key == "unit_conv_ua" || key == "unit_conv_low_ua") return UNITS;
         if (key == "leg_conv_ua" || key == "leg_conv_low_ua") return LEGS;
         if (key == "caldac_cal_ua" || key == "caldac_conv_ua" || key == "caldac_conv_low_ua") return CAL_BITS;
-        if (key == "conv_drop_v") return 2;
+        if (key == "conv_drop_v" || key == "cmp_dynamic_ua") return 2;
         foreach (single_keys[i]) if (key == single_keys[i]) return 1;
         return 0;
     endfunction
@@ -115,6 +117,7 @@ module ebecal_model (
         if (key == "ref_cal_ua")         ref_cal_ua = values[0];
         if (key == "caldac_cal_ua")      foreach (caldac_cal_ua[i]) caldac_cal_ua[i] = values[i];
         if (key == "cmp_offset_ua")      cmp_offset_ua = values[0];
+        if (key == "cmp_dynamic_ua")     foreach (cmp_dynamic_ua[i]) cmp_dynamic_ua[i] = values[i];
         if (key == "unit_conv_ua")       foreach (unit_conv_ua[i]) unit_conv_ua[i] = values[i];
         if (key == "unit_conv_low_ua")   foreach (unit_conv_low_ua[i]) unit_conv_low_ua[i] = values[i];
         if (key == "leg_conv_ua")        foreach (leg_conv_ua[i]) leg_conv_ua[i] = values[i];
@@ -156,6 +159,7 @@ module ebecal_model (
         glitch_pvs = 0.0;
         array_extracted = -1;
         step_extracted = -1;
+        cmp_dynamic_ua = '{0.0, 0.0};
 
         line_number = 0;
         while (!$feof(file)) begin
@@ -321,7 +325,8 @@ module ebecal_model (
 
     // comparator
     // It decides on the falling edge of clk_cal and holds the decision until the next one. A difference of
-    // exactly zero decides 0.
+    // exactly zero decides 0. The dynamic part moves the turning point of bus_u - bus_r in each orientation,
+    // so it enters the offset with opposite signs, because swapping the buses reverses the difference.
     real bus_u_ua;
     real bus_r_ua;
 
@@ -335,7 +340,8 @@ module ebecal_model (
         for (int b = 0; b < CAL_BITS; b++)
             if (drive_cal[b]) bus_u_ua += caldac_cal_ua[b];
             else              bus_r_ua += caldac_cal_ua[b];
-        cmp <= swap ? (bus_r_ua - bus_u_ua + cmp_offset_ua > 0.0) : (bus_u_ua - bus_r_ua + cmp_offset_ua > 0.0);
+        cmp <= swap ? (bus_r_ua - bus_u_ua + cmp_offset_ua + cmp_dynamic_ua[1] > 0.0)
+                    : (bus_u_ua - bus_r_ua + cmp_offset_ua - cmp_dynamic_ua[0] > 0.0);
     end
 
 endmodule
