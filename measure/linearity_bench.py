@@ -389,6 +389,8 @@ def main():
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
     print(f"model_dc_iterations = {model_cost['dc_iterations']}")
     print(f"model_dc_cpu_s = {model_cost['dc_cpu_s']:.1f}")
+    print(f"model_threshold_timepoints = {model_cost['threshold_timepoints']:.0f}")
+    print(f"model_threshold_cpu_s = {model_cost['threshold_cpu_s']:.1f}")
 
     # sweep at the other temperature end, for the recalibration rule
     if arguments.sweep_temp is not None:

@@ -609,6 +609,9 @@ def main():
     # report the cost
     print(f"dc_iterations = {dc_cost['dc_iterations']}")
     print(f"dc_cpu_s = {dc_cost['dc_cpu_s']:.1f}")
+    for key in ("threshold_iterations", "threshold_timepoints"):
+        print(f"{key} = {dc_cost[key]:.0f}")
+    print(f"threshold_cpu_s = {dc_cost['threshold_cpu_s']:.1f}")
     for key in ("step_iterations", "step_timepoints"):
         print(f"{key} = {step_cost[key]:.0f}")
     print(f"step_cpu_s = {step_cost['step_cpu_s']:.1f}")

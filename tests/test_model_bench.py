@@ -76,6 +76,30 @@ def test_differential_of_the_calibration_dac():
     assert bench.differential_at(0, cells) == -127
 
 
+# comparator threshold transients
+
+def test_thresholds_and_cost_of_a_known_log():
+    text = (CASES / "threshold_log.txt").read_text()
+    found = bench.thresholds(text)
+    assert found[0] == pytest.approx([0.776026, 0.688135])
+    assert found[1] == pytest.approx([-0.550141, -0.462251])
+    spent = bench.transient_cost(text)
+    assert spent == pytest.approx({"iterations": 4334, "timepoints": 1370, "seconds": 5.07222})
+
+
+@pytest.mark.parametrize("name, message", [("missing", "0 transient thresholds of orientation 1"),
+                                           ("garbled", "not numbers"),
+                                           ("edge", "edge of the window")])
+def test_a_bad_threshold_log_fails(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        bench.thresholds((CASES / f"threshold_log_{name}.txt").read_text())
+
+
+def test_a_threshold_log_without_its_cost_fails():
+    with pytest.raises(MeasurementError, match="transient iterations"):
+        bench.transient_cost((CASES / "threshold_log_no_cost.txt").read_text())
+
+
 # settling times
 
 def test_settling_times_come_back_from_their_areas():
@@ -161,9 +185,17 @@ def test_a_large_unit_gives_a_positive_error_and_is_trimmed(tmp_path):
 
 
 @needs_icarus
+def test_a_dynamic_threshold_moves_one_search_across_a_code(tmp_path):
+    # Unit 7 balances at code 61.3, so the searches stop at 61 and 60 instead of 61 and 61.
+    figures = bench.static_figures(CASES / "model_params_unit7_dynamic.txt", tmp_path)
+    assert figures["unit_errors"] == [5] + [0] * 14
+
+
+@needs_icarus
 @pytest.mark.parametrize("name, message", [("missing", "lacks the required key cmp_offset_ua"),
                                            ("unknown", "unknown key unit_gain"),
                                            ("count", "takes 15 values, found 14"),
+                                           ("dynamic_count", "cmp_dynamic_ua takes 2 values, found 1"),
                                            ("garbled", "not a number"),
                                            ("absent", "cannot read")])
 def test_a_bad_parameter_file_stops_the_model(tmp_path, name, message):
