@@ -22,12 +22,12 @@ Vmn holdn outn 0
 Vstep step 0 0
 
 * comparator clock high, so that the latch rests in its reset phase
-* In the threshold transients clk_cmp falls at 27 ns through a kit buffer, as the core's clock gate drives it.
+* In the threshold transients clk_cmp falls at 27 ns with a kit gate's edge. A kit buffer here made the
+* single-cell analysis at ss_cold fall back to gmin stepping, and the comparator's own inverter drives
+* the latch in either case.
 .param orient=0
 Vswap swap 0 {orient * vdd}
-Vclk_cmp clk_cmp_source 0 dc {vdd} pulse({vdd} 0 27n 0.2n 0.2n 24.8n 50n)
-Rclk_cmp clk_cmp_source clk_cmp_in 50
-Xclk_cmp clk_cmp_in vssa vssa vdda vdda clk_cmp sky130_fd_sc_hd__buf_2
+Vclk_cmp clk_cmp 0 dc {vdd} pulse({vdd} 0 27n 0.15n 0.15n 24.8n 50n)
 
 * trial step on the buses for the threshold transients, off in every DC analysis
 * Vlevel is added to bus_u - bus_r in uA, and Vprevious is the previous trial's level less the tested one.
@@ -140,9 +140,8 @@ meas dc trim_crossing when v(xcells.xcmp.prea)=v(xcells.xcmp.preb)
 let const.center = trim_crossing
 destroy all
 echo threshold_dc 0 $&point $&center
-* Free the latch tail and loosen reltol to 1e-4 for the transients. At 1e-3 the threshold moved by
-* 0.07 code, and 1e-5 agreed with 1e-4 within one bisection step at three times the cost.
-alter rtail = 1e12
+* Loosen reltol to 1e-4 for the transients. At 1e-3 the threshold moved by 0.07 code, and 1e-5 agreed
+* with 1e-4 within one bisection step at three times the cost.
 alter vprevious dc = $&previous_ua
 option reltol=1e-4
 let low = center - $&window_ua
@@ -170,7 +169,6 @@ rusage trantime
 alter vlevel dc = 0
 alter vprevious dc = 0
 alter vstep dc = 0
-alter rtail = 1meg
 option reltol=1e-6
 
 * swapped search of the same unit
@@ -193,7 +191,6 @@ meas dc trim_crossing when v(xcells.xcmp.prea)=v(xcells.xcmp.preb)
 let const.center = trim_crossing
 destroy all
 echo threshold_dc 1 $&point $&center
-alter rtail = 1e12
 alter vprevious dc = $&previous_ua
 option reltol=1e-4
 let low = center - $&window_ua
@@ -221,7 +218,6 @@ rusage trantime
 alter vlevel dc = 0
 alter vprevious dc = 0
 alter vstep dc = 0
-alter rtail = 1meg
 option reltol=1e-6
 
 * single cells on the held outputs

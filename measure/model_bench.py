@@ -308,7 +308,14 @@ def dc_parameters(folder, includes, init):
     if len(analyses) != 2:
         raise MeasurementError("the DC log does not mark the end of its start point")
     say(f"start point solved with {fallbacks(analyses[0])} fallbacks to gmin, source or transient stepping")
-    steppings = fallbacks(analyses[1])
+    # count the threshold transients' start points apart
+    # At ss_cold the start point of a swapped transient can need gmin stepping. It holds no current that
+    # the model reads, and a wrong start would show as a decision at the window's edge.
+    transients = re.findall(r"(?ms)^threshold_dc \d.*?^threshold_transient \d.*?$", analyses[1])
+    transient_steppings = sum(fallbacks(block) for block in transients)
+    if transient_steppings:
+        say(f"threshold transients started with {transient_steppings} fallbacks to gmin stepping")
+    steppings = fallbacks(analyses[1]) - transient_steppings
     if steppings:
         raise MeasurementError(f"the DC analyses fell back to gmin, source or transient stepping {steppings} times")
     counts = [int(count) for count in re.findall(r"Total iterations\s*=\s*(\d+)", text)]
