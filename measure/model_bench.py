@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 from linearity import MeasurementError, crossing, dnl, inl  # noqa: E402
-from linearity_bench import compose, cost, environment, fallbacks, kit_cells, ngspice, start_up  # noqa: E402
+from linearity_bench import compose, cost, environment, fallbacks, kit_cells, ngspice, read_table, start_up  # noqa: E402
 from settle import MeasureError, glitch_area  # noqa: E402
 from sfdr import sfdr  # noqa: E402
 from waves import run  # noqa: E402
@@ -154,17 +154,8 @@ def schedule_lines(points):
 # DC block simulations
 
 def read_points(path, first_step, count):
-    """The six columns of a DC table at its even steps, from first_step on."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"{path}: not readable as a table of numbers ({error})") from None
-    rows = 2 * count - 1
-    if table.shape != (rows, 7) or not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: shape {table.shape}, expected ({rows}, 7) finite values")
-    if not np.array_equal(table[:, 0], first_step + np.arange(rows)):
-        raise MeasurementError(f"{path}: the step column does not count from {first_step} to {first_step + rows - 1}")
-    return table[::2, 1:]
+    """The six columns of a DC table at its even steps, from first_step on, one row a point."""
+    return read_table(path, count, first_step).T
 
 
 def search_crossing(table, name):
