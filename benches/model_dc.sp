@@ -131,8 +131,23 @@ rusage totiter
 * Take the search point nearest the crossing, find the DC crossing of prea - preb in Vlevel there, and
 * bisect the transient decision around it. Loop values live in the const plot, so each analysis is
 * destroyed once its figures are copied there.
-meas dc crossing_step when v(xcells.xcmp.prea)=v(xcells.xcmp.preb)
-let const.point = 2 * floor(crossing_step / 2 + 0.5)
+* The crossing is sought between whole points only. The make-before-break step between two points can
+* cross zero on its own, which put the threshold two codes from the balance when the calibration DAC's
+* buses were crossed.
+let difference = v(xcells.xcmp.prea) - v(xcells.xcmp.preb)
+let const.point = -1
+let index = 0
+while index lt length(difference) - 2
+  if const.point lt 0
+    if difference[index] * difference[index + 2] le 0
+      let const.point = index + 2 * (abs(difference[index + 2]) lt abs(difference[index]))
+    end
+  end
+  let index = index + 2
+end
+if const.point lt 0
+  echo Error: the search of unit 7 holds no crossing of prea - preb
+end
 destroy all
 alter vstep dc = $&point
 dc vlevel -$&trim_span_ua $&trim_span_ua $&trim_step_ua
@@ -182,8 +197,23 @@ rusage totiter
 * Take the search point nearest the crossing, find the DC crossing of prea - preb in Vlevel there, and
 * bisect the transient decision around it. Loop values live in the const plot, so each analysis is
 * destroyed once its figures are copied there.
-meas dc crossing_step when v(xcells.xcmp.prea)=v(xcells.xcmp.preb)
-let const.point = 2 * floor(crossing_step / 2 + 0.5)
+* The crossing is sought between whole points only. The make-before-break step between two points can
+* cross zero on its own, which put the threshold two codes from the balance when the calibration DAC's
+* buses were crossed.
+let difference = v(xcells.xcmp.prea) - v(xcells.xcmp.preb)
+let const.point = -1
+let index = 0
+while index lt length(difference) - 2
+  if const.point lt 0
+    if difference[index] * difference[index + 2] le 0
+      let const.point = index + 2 * (abs(difference[index + 2]) lt abs(difference[index]))
+    end
+  end
+  let index = index + 2
+end
+if const.point lt 0
+  echo Error: the search of unit 7 holds no crossing of prea - preb
+end
 destroy all
 alter vstep dc = $&point
 dc vlevel -$&trim_span_ua $&trim_span_ua $&trim_step_ua

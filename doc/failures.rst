@@ -328,3 +328,11 @@ The comparator's decision in the controller's sum
    one with cmp as its carry in (-1.02 ns). The decision is now registered and summed in the next
    cycle, while the next search starts, and the table's first entry takes the pending sum, so the
    sequence keeps its 228 cycles. The worst setup slack is then 0.102 ns, on the datapath.
+
+Threshold search under a planted fault
+   With the calibration DAC's buses crossed, the step between two search points (where every switch
+   that is on at either point is on) crossed zero on its own, two codes from the balance. The model's DC
+   deck took the search point nearest that crossing, found no crossing of its own within 2.5 uA there,
+   and failed, so three of the nine fault runs gave no SFDR and the fault was not caught. The deck now
+   seeks the crossing between whole search points only, and fails with a message when there is none.
+   The nine samples without the fault gave the same figures as before.
