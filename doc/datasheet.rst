@@ -10,7 +10,7 @@ LSBs are split from the reference itself, so the MSB steps and the LSB segment s
 Every figure in this datasheet names the run that made it and whether it comes from the real-number model,
 from the schematic or from the extracted layout. The unit array is drawn and extracted. Every other analog
 block is a schematic with estimated wire loads, and the logic is RTL or, for its timing, the routed block.
-@@RUN@@
+Unless a line names another run, the figures come from the clean-clone CI run of commit 107646f.
 
 Block diagram
 -------------
@@ -106,7 +106,7 @@ Power-up and reset
 
 Hold rst_n low for at least 5 µs after vdda and vddd have both reached 1.71 V, so that the bias generator
 has settled before the first unit is measured. The gate line of the current sources settles within 1% in
-@@STARTUP@@ after the supply ramp (startup testbench). clk_cal must run while rst_n is released.
+1.07 to 1.82 µs after the supply ramp (startup testbench). clk_cal must run while rst_n is released.
 
 When rst_n is released, the converter calibrates itself and raises cal_done 228 clk_cal cycles later
 (11.4 µs at 20 MHz, against the specification's 256 cycles). Until cal_done is high the outputs carry no
@@ -161,17 +161,365 @@ the same unit errors (Calibration tables, below).
 Characteristics
 ---------------
 
-@@CHARACTERISTICS@@
+The figures below come from the clean-clone CI run of commit 107646f (``signoff run`` of
+signoff/ebecal.toml and signoff/ebecal_array.toml). Analog figures come from the schematic blocks with the
+extracted unit array, at the three corners: tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, resistors
+and capacitors high) and ff_hot (ff, 1.89 V, 85 °C, resistors and capacitors low). Rows with mismatch
+give the worst of three fixed samples. The sfdr rows come from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Testbench
+   * - function_typical, function: worst sampled error of a full-scale 10 MHz sine after calibration
+     - ≤ 1 LSB
+     - 0.103
+     - 0.097
+     - 0.109
+     - converter
+   * - full scale (printed)
+     - 4 mA
+     - 3.992 mA
+     - 3.991 mA
+     - 3.993 mA
+     - converter
+   * - cal_cycles: clk_cal cycles from release to cal_done
+     - ≤ 256
+     - 228.8
+     - 228.8
+     - 228.8
+     - converter
+   * - power at 250 MS/s (ngspice supplies and OpenSTA for the logic)
+     - ≤ 25 mW
+     - 14.21 mW
+     - 13.45 mW (printed)
+     - 15.09 mW (printed)
+     - converter
+   * - inl_after: peak endpoint INL after calibration, 1024-code DC sweep
+     - ≤ 1.0 LSB
+     - 0.379
+     - 0.399
+     - 0.492
+     - linearity
+   * - inl_before (stretch, printed beside it)
+     -
+     - 3.433
+     - 3.852
+     - 3.312
+     - linearity
+   * - dnl_after
+     - ≤ 0.5 LSB
+     - 0.223
+     - 0.256
+     - 0.229
+     - linearity
+   * - trim_codes: averaged trim code against the exhaustive DC searches
+     - ≤ 1 code
+     - 0.428
+     - 0.452
+     - 0.458
+     - linearity
+   * - model_agreement: peak INL after calibration, model against transistors
+     - ≤ 0.2 LSB
+     - 0.005
+     - 0.129
+     - 0.058
+     - linearity
+   * - sfdr: coherent 9.949 MHz full-scale tone at 250 MS/s, 4096 samples, after calibration
+     - ≥ 60 dBc
+     - 63.00 dBc
+     - 68.56 dBc
+     - 61.76 dBc
+     - model
+   * - sfdr_goal (stretch)
+     - ≥ 66 dBc
+     - missed on samples 1 and 3 (63.00, 64.38)
+     - met (68.56 at worst)
+     - missed on all three (61.76 to 64.41)
+     - model
+   * - settle: full-scale step to 0.5 LSB
+     - ≤ 3 ns
+     - 1.29 ns
+     - 1.49 ns
+     - 1.14 ns
+     - settle
+   * - glitch (stretch): midcode glitch area
+     - ≤ 3 pV·s
+     - 2.46
+     - 2.43
+     - 2.42
+     - settle
+   * - settle_array: the drawn array alone with its drivers and bias
+     - ≤ 3 ns
+     - 1.254 ns
+     - 1.510 ns
+     - 1.109 ns
+     - array_step
+   * - phase_margin of the bias loop with the gate-line load
+     - ≥ 50°
+     - 72.8°
+     - 79.0°
+     - 68.6°
+     - opamp
+   * - loop_gain at −40 and 85 °C and 1.71 and 1.89 V
+     - ≥ 60 dB
+     - 74.7 to 79.1
+     - 76.5 to 80.0
+     - 71.8 to 77.8
+     - opamp
+   * - regulation error (sense − iref) at the same ends
+     - ±1 mV
+     - 0.45 to 0.60
+     - 0.49 to 0.65
+     - 0.38 to 0.62
+     - opamp
+   * - carry_gap: reference's compared share, calibration less conversion, at the same ends
+     - ±0.1 LSB
+     - −0.045 to −0.024
+     - −0.068 to −0.027
+     - −0.031 to −0.020
+     - carry
+   * - carry_share: the compared share in conversion, at the same ends
+     - 240 to 260 µA
+     - 249.0 to 249.3
+     - 249.1 to 249.3
+     - 249.0 to 249.2
+     - carry
+   * - startup: vgate within 1% of its final value after the supply ramp
+     - ≤ 5 µs
+     - 1.39 µs
+     - 1.82 µs
+     - 1.07 µs
+     - startup
+   * - logic_bench: failed checks of the logic around the model (RTL)
+     - 0
+     - 0 of 8,543
+     -
+     -
+     - logic
+   * - logic_reset: unknown outputs after reset (RTL)
+     - 0
+     - 0
+     -
+     -
+     - reset
+   * - logic_routed, logic_setup, logic_hold: routed block, slow and fast Liberty, 5% derate
+     - 0; ≥ 0; ≥ 0
+     - 0; 0.102 ns; 0.100 ns
+     -
+     -
+     - flow
+
+The array's own configuration passed KLayout's and Magic's DRC (no violation), LVS (95 devices and 52
+ports) and extraction (1,069 fF of wiring), and its area is 16,215 µm².
 
 Model and transistors
 ---------------------
 
-@@MODEL@@
+The model (model/ebecal_model.sv) is a real-number SystemVerilog model around the project's own RTL, so it
+calibrates itself as the circuit does. Its parameters come from block simulations of the same corner and
+mismatch sample (schematic blocks with the extracted array): every unit, leg and calibration DAC cell's
+current on the outputs and on the buses, the comparator's DC offset and the dynamic part of its decision
+threshold, and the settling of each class of cell from a step transient of the drivers and the array. The
+linearity testbench runs the same model on the same draw, so the two INL figures after calibration below
+compare the model with the transistors sample by sample (model_agreement, at most 0.2 LSB).
+
+.. list-table::
+   :header-rows: 1
+
+INL and DNL are endpoint figures in LSB of each sweep's own full scale. The model's SFDR comes from the
+mean of outp − outn over each clk_dac period of the tone, so settling and glitch are included. Its
+largest spur is the second harmonic at 19.9 MHz on six of the nine samples, which the model takes from
+the different settling of cells that switch on and off. The sfdr row (60 dBc) is met on every sample, and
+the sfdr_goal stretch row (66 dBc) is missed on five of the nine.
+
+Where the model departs from the transistors: it sees the bus currents at their DC levels when the
+comparator decides, and it carries settling as an area per class of cell rather than each cell's own
+waveform. A unit whose crossing lies close to a whole code can still be trimmed one LSB/4 apart: one to
+three of the 15 units on tt sample 3, the three ss_cold samples and ff_hot sample 3, and none on the
+other four.
 
 Calibration tables
 ------------------
 
-@@TABLES@@
+The architecture trims every MSB unit to the reference. The specification describes a table of the
+cumulative MSB error less its endpoint line, which makes each MSB step equal to the mean unit instead.
+The model builds both tables from the same stored unit errors and sweeps the converter with each:
+
+   * - Corner, sample
+     - INL before, transistors
+     - INL before, model
+     - INL after, transistors
+     - INL after, model (same draw)
+     - difference
+     - DNL after, transistors
+     - DNL after, model
+     - SFDR (dBc), model
+     - largest spur (MHz)
+   * - tt 1
+     - 2.033
+     - 2.034
+     - 0.379
+     - 0.383
+     - 0.003
+     - 0.111
+     - 0.118
+     - 63.00
+     - 19.9
+   * - tt 2
+     - 3.159
+     - 3.160
+     - 0.334
+     - 0.339
+     - 0.005
+     - 0.172
+     - 0.166
+     - 70.04
+     - 19.9
+   * - tt 3
+     - 3.433
+     - 3.433
+     - 0.360
+     - 0.356
+     - 0.004
+     - 0.223
+     - 0.228
+     - 64.38
+     - 19.9
+   * - ss_cold 1
+     - 2.292
+     - 2.294
+     - 0.384
+     - 0.256
+     - 0.129
+     - 0.166
+     - 0.154
+     - 70.37
+     - 69.6
+   * - ss_cold 2
+     - 3.546
+     - 3.546
+     - 0.362
+     - 0.330
+     - 0.032
+     - 0.203
+     - 0.151
+     - 68.56
+     - 19.9
+   * - ss_cold 3
+     - 3.852
+     - 3.849
+     - 0.399
+     - 0.374
+     - 0.025
+     - 0.256
+     - 0.191
+     - 70.21
+     - 29.8
+   * - ff_hot 1
+     - 1.956
+     - 1.957
+     - 0.368
+     - 0.372
+     - 0.003
+     - 0.143
+     - 0.149
+     - 61.76
+     - 19.9
+   * - ff_hot 2
+     - 3.040
+     - 3.041
+     - 0.330
+     - 0.330
+     - 0.000
+     - 0.201
+     - 0.200
+     - 63.29
+     - 19.9
+   * - ff_hot 3
+     - 3.312
+     - 3.310
+     - 0.492
+     - 0.434
+     - 0.058
+     - 0.229
+     - 0.236
+     - 64.41
+     - 39.8
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - INL after, built table
+     - DNL after, built table
+     - INL after, specification's table
+     - DNL after, specification's table
+     - largest entry distance from 63.5 (codes)
+   * - tt 1
+     - 0.383
+     - 0.118
+     - 0.712
+     - 0.596
+     - 11.5
+   * - tt 2
+     - 0.339
+     - 0.166
+     - 0.581
+     - 0.823
+     - 23.5
+   * - tt 3
+     - 0.356
+     - 0.228
+     - 0.536
+     - 0.478
+     - 14.5
+   * - ss_cold 1
+     - 0.256
+     - 0.154
+     - 0.607
+     - 0.570
+     - 12.5
+   * - ss_cold 2
+     - 0.330
+     - 0.151
+     - 0.749
+     - 0.823
+     - 26.5
+   * - ss_cold 3
+     - 0.374
+     - 0.191
+     - 0.570
+     - 0.325
+     - 14.5
+   * - ff_hot 1
+     - 0.372
+     - 0.149
+     - 0.683
+     - 0.620
+     - 11.5
+   * - ff_hot 2
+     - 0.330
+     - 0.200
+     - 0.751
+     - 0.825
+     - 23.5
+   * - ff_hot 3
+     - 0.434
+     - 0.236
+     - 0.512
+     - 0.411
+     - 12.5
+
+With the specification's table DNL after calibration reaches 0.82 LSB, over the 0.5 LSB limit, because
+the mean unit's distance from 64 LSB lands on every major carry. With the built table, INL and DNL stay
+within 0.44 and 0.24 LSB in the model.
 
 Crossings
 ---------
@@ -224,7 +572,7 @@ Limits on use
 **Lowest clk_dac frequency.** The drivers' retiming latches have no keepers, so a driver loses a state that
 its input has left once clk_dac stays at one level for too long. The hold testbench (benches/hold.sp) stops
 clk_dac low or high with each driver holding a one or a zero against its input (schematic, commit
-@@HOLDCOMMIT@@, `signoff sim signoff/ebecal.toml hold`):
+7493bb2, `signoff sim signoff/ebecal.toml hold`):
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +614,7 @@ and INL within about 0.75 LSB.
 **cal_error.** cal_error is raised when a table entry had to be clamped to 0 or 127, because the sum of the
 unit errors overran the calibration DAC's range (±15.9 LSB single-ended). The converter still converts, but
 the clamped thermometer codes are corrected only in part, so INL is not guaranteed. In the CI runs no sample
-raised cal_error, and the largest distance of an entry from 63.5 was @@TABLEDISTANCE@@ codes against 63.5.
+raised cal_error, and the largest distance of an entry from the mid-range 63.5 was 25.5 codes (ss_cold sample 2), against the 63.5 that the range allows.
 Treat a die that raises cal_error as outside its linearity figures.
 
 Plots
@@ -275,18 +623,18 @@ Plots
 .. figure:: linearity_worst.png
 
    Endpoint INL and DNL before and after calibration of the sample with the largest INL after calibration,
-   from the DC sweeps of the linearity testbench (schematic blocks with the extracted array, @@PLOTRUN@@).
+   from the DC sweeps of the linearity testbench (schematic blocks with the extracted array, CI run of commit 107646f).
 
 .. figure:: model_spectrum.png
 
    Output spectrum of the real-number model for the sample with the lowest SFDR, 4096 samples of a
    9.949 MHz full-scale tone at 250 MS/s (model, with parameters from block simulations of the schematic
-   blocks and the extracted array, @@PLOTRUN@@).
+   blocks and the extracted array, CI run of commit 107646f).
 
 .. figure:: step_extracted.png
 
    Full-scale step at the corner with the slowest settling, outn − outp across the loads and its distance
-   from the final level (extracted array with schematic drivers, settle testbench, @@PLOTRUN@@).
+   from the final level (extracted array with schematic drivers, settle testbench, CI run of commit 107646f).
 
 .. figure:: ebecal_array.png
 
@@ -299,4 +647,4 @@ Layout
 The unit array is one row of 27 stacks (the 15 units, the nine reference stacks and three dummies) between
 rows of dummy sources and four p-tap rows, 326.8 by 49.6 µm. It passes KLayout's and Magic's DRC, LVS
 against the schematic, and extraction, and the settling row holds on the extracted array alone
-(@@ARRAY@@). The logic is placed and routed by the kit's stock OpenROAD flow for sky130hd (@@FLOW@@).
+(1.109 to 1.510 ns, array_step testbench). The logic is placed and routed by the kit's stock OpenROAD flow for sky130hd (no routing violation, worst setup slack 0.102 ns and hold slack 0.100 ns at the slow and fast Liberty corners with a 5% derate, 1,936 cells in 212.5 by 209.4 µm).

@@ -6,7 +6,8 @@ working concrete cases through it. Each finding below names the case that fails,
 what was changed, and the testbench row or run that covers it. A second review of the plan added
 cases 8 to 11, a review of the first cut with ngspice's own cost counts added cases 12 to 20, and a
 review of the corners that CI does not run added cases 21 to 23, and the crossings and the runs on
-the extracted array added cases 24 and 25.
+the extracted array added cases 24 and 25. The model, the logic testbench and the flow added cases 26 to
+30.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +212,56 @@ the extracted array added cases 24 and 25.
      - low
      - None yet; the case is listed in signoff/pending.
      - settle testbench at that crossing (doc/crossings.rst)
+   * - 26
+     - The flow timed the controller at the slow corner with the 5% derate. cmp is valid 20 ns after the
+       falling edge of clk_cal, 5 ns before the rising edge that takes it, and the controller added the
+       swapped search's last decision into the unit's error and its 13-bit total in that cycle: setup
+       missed by 0.88 ns.
+     - high
+     - The decision is registered and summed in the next cycle, while the next search starts, and the
+       first table entry takes the pending sum, so calibration keeps its 228 cycles. Selecting between two
+       precomputed sums did not help, because synthesis merged the adders (doc/failures.rst).
+     - logic_setup row (flow testbench); logic_bench and logic_reset rows; cal_cycles and the linearity rows
+   * - 27
+     - The drivers' retiming latches have no keepers. With vddd 0.18 V above vdda, the data input lifts
+       the source of the closed master pass gate's PMOS device above its gate, and at ff, 85 C a driver
+       stopped low lost a zero in 34 ns (0.77 us with both supplies at 1.89 V).
+     - medium
+     - None in the circuit. In conversion clk_dac must not stay at one level for more than 20 ns (25 MHz
+       at a 50% duty cycle), which the datasheet states. Calibration is unaffected, because the drivers
+       pass their inputs straight through while cal_mode is high.
+     - hold testbench (no row, run by signoff sim at the corner ends)
+   * - 28
+     - The model's comparator takes its offset from DC crossings of the preamplifier and sees the bus
+       currents at once, while the transistor comparator decides 25 ns after each step through its latch.
+       Where a unit's crossing lies within about 0.05 code of a whole code, the two calibrations can keep
+       different codes, and each such unit moves INL after calibration by up to 0.25 LSB.
+     - medium
+     - The comparator's dynamic threshold (the latch's offset and the kickback of the bus step) is
+       measured in the sample's own cells, by bisection transients inside the model's DC deck, and enters
+       the model's comparator. The model's unit errors then equal the transistors' at tt samples 1 and 2,
+       and the worst difference of INL after calibration fell from 0.211 LSB (ff_hot sample 3) to
+       0.129 LSB (ss_cold sample 1). The model keeps the DC bus levels, so a decision that the bus's settling would turn
+       is not modelled.
+     - model_agreement row (linearity testbench, 3 corners x 3 samples)
+   * - 29
+     - The model carries settling as the area that each class of cell (unit or binary, switching on or
+       off) leaves behind an ideal step, taken from one short transient of the drivers and the extracted
+       array. Settling that is the same for every code makes no spur, so only the differences between the
+       classes reach the spectrum, and the midcode glitch follows from them.
+     - low
+     - The model prints the step transient's own glitch area beside its settling areas, and the settle
+       testbench keeps the glitch figure of the whole circuit.
+     - sfdr and sfdr_goal rows (model testbench)
+   * - 30
+     - The logic testbench checks the controller and datapath around the model, with expected values
+       computed from the sample's parameters: 8,543 checks over five calibrations, three conversion runs,
+       four resets and the clk_dac handover. It found no fault in the RTL. Twelve slips applied to scratch
+       copies of the RTL (among them swap left out of reset, floor rounding of the table, a table entry off
+       by one, the table read one level late) each gave failures.
+     - low
+     - None needed.
+     - logic_bench row
 
 Layout of the unit array
 ------------------------

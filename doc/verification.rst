@@ -11,7 +11,9 @@ figures that you need to use the converter.
 Linearity by sample
 -------------------
 
-The nine linearity samples of the CI run of commit 3458854 (schematic blocks, extracted array):
+The nine linearity samples of the CI run of commit 107646f (schematic blocks, extracted array), which
+are the same to the last digit as those of the runs of commits 3458854 and f1f00aa. The model's own
+figures on the same draws are in the datasheet, under Model and transistors.
 
 .. list-table::
    :header-rows: 1
@@ -242,10 +244,122 @@ The models configuration simulates the extracted array wherever a testbench inst
 ebecal_array, so the settle, converter, linearity and model figures come from it. The extracted
 array holds 432 MOSFETs against the schematic's 95 instances, each finger with its own mismatch draw.
 
+Model testbench
+---------------
+
+The model testbench (measure/model_bench.py, bench ``model``) takes the model's parameters from three
+block simulations of the corner and sample, through the sample's own header and netlist, and then runs
+the model in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Deck
+     - What it gives
+   * - DC currents
+     - benches/model_dc.sp
+     - unit 7 searched in both orientations around its balance (the comparator's DC crossings of
+       prea - preb), then 85 single-cell points: every unit, leg and calibration DAC cell alone on an
+       output held 0.02 and 0.2 V below vdda, and on the bus levels read at code 64
+   * - comparator threshold
+     - benches/model_dc.sp, after each search
+     - the DC crossing of prea - preb near unit 7's balance in a bench current of the buses, and the bus
+       difference at which the latch's decision turns, by eight bisection transients in which the buses
+       step one code 25 ns before the latch decides
+   * - step
+     - benches/model_step.sp
+     - 0, 1023, 0, 511, 512, 511 through the real drivers, clock generator and kit buffers into the
+       extracted array and its loads, 27.5 ns; the settling area of each class of cell on and off, and
+       the midcode glitch area
+   * - model
+     - model/ebecal_model_tb.sv
+     - calibration with clk_dac stopped, DC sweeps of the 1024 codes with the mid-code table, the stored
+       table and the specification's table, and 4096 samples of a 163-cycle tone (9.949 MHz) at 250 MS/s
+
+The DC deck instantiates the current cells first, as the calibration and sweep decks do, so it draws
+the same mismatch. Inside the linearity testbench the same DC deck and model run on the sample's draw,
+and the testbench fails unless the model's INL before calibration lies within 0.05 LSB of the sweep's,
+which another draw would move by about an LSB. The spectrum is measured on the mean of outp - outn over
+each clk_dac period (measure/sfdr.py): the carrier bin against the largest other bin up to half the
+sample rate, DC excluded, with the record checked for coherence.
+
+The comparator's decision threshold departs from the DC crossing of its preamplifier by the latch's own
+offset and the kickback of the step. Without that part the model's calibration kept other codes than the
+transistors' where a unit's crossing lay within about 0.05 code of a whole code (3 to 5 of 15 units a
+sample), and peak INL after calibration differed by up to 0.211 LSB (ff_hot sample 3, CI run of commit
+f1f00aa). The part is measured in the sample's own cells, because a comparator alone draws other
+mismatch for its latch: over three seeds its dynamic part moved from -0.05 to +1.0 uA, against about
+0.02 uA with mismatch off. With the part, the model's unit errors equal the transistors' on four of the
+nine samples, and peak INL after calibration differs by 0.129 LSB at most (ss_cold sample 1, CI run of
+commit 107646f).
+
+Logic testbench
+---------------
+
+benches/logic/tb_logic.sv drives ebecal_model, which holds the RTL, and computes every expected value from
+the sample's parameter file (tests/cases/logic_nominal.txt with unit errors of both signs and a comparator
+offset of 2.45 uA, and tests/cases/logic_overrun.txt, whose table entries run from -21 to 129 before the
+clamp). It checks each SAR trial and result in both orientations, the 15 unit errors, the 16 table entries
+against K_m = 64 + floor(D15/2) - D_m, the clamp and cal_error, cal_done within 256 cycles, the table entry
+and thermometer pattern that reach the drivers for every level, the 1.5-period latency, the mid code
+before the table is valid, resets in the search, in the table writing and in conversion, and calibration
+with clk_dac stopped and running. Every wait is bounded in clock cycles. One run makes 8,543 checks.
+
+Slips applied to scratch copies of the RTL, each of which made the testbench fail: swap left out of
+reset (181 failed checks), floor in place of half-up rounding (272), entry 9 one high (35), K_m from
+D_m+1 (337), the table read with the previous sample's level (368) and at one level below (268), no swap
+inversion of the decision (994), another switching order (42), no high clamp (7), the table read before
+it is valid (22), a one-stage synchroniser (10) and no input register (568).
+
+Flow
+----
+
+flow/flow.sh runs the stock OpenROAD flow for sky130hd (flow/config.mk) to detailed routing, with the
+slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a hold margin of 0.05 ns and the 5% derate of
+flow/ebecal.sdc, then times the routed and extracted block at both corners (flow/timing.tcl). The
+constraints give both clocks, cmp arriving 20 ns after the falling edge of clk_cal, the datapath's
+outputs due at the falling edge of clk_dac, the controller's outputs within 5 ns of the rising edge of
+clk_cal, and three false paths from clk_cal registers into the clk_dac domain, each with its reason.
+The SAR code reaches cal_code through the datapath's bypass during calibration, and that path is timed
+only against clk_dac, where its false path applies; it has the 20 ns before the comparator decides.
+
+In the CI runs of commits f1f00aa and 107646f the block held 1,936 cells (without taps and fillers) in a core of
+212.5 by 209.4 um at 40% utilisation. The worst setup slack was 0.102 ns (datapath to cal_code, slow
+corner) and the worst hold slack 0.100 ns (code to the input register, fast corner). Detailed routing
+ended with no violation after starting its first iteration at 872.
+
+Driver hold time
+----------------
+
+benches/hold.sp runs four copies of one driver with its clock generator and a unit's switches. Their
+clocks stop low after the falling edge at 23 ns or high after the rising edge at 25 ns, and their data
+turns against the held state at 25.4 ns. A hold time of 60 us means that the state was kept until the
+clock runs again. The figures in the datasheet come from ``signoff sim signoff/ebecal.toml hold`` at tt,
+ss_cold and ff_hot and at 85 C with both supplies at 1.71 V, both at 1.89 V and vddd 0.18 V above vdda
+(schematic, commit 7493bb2). Each run took 9,000 to 11,900 Newton iterations and about 3,500
+timepoints, 8 to 10 CPU seconds.
+
 Simulation cost
 ---------------
 
-CI wall time on a clean clone of commit 73f4ee9: 18 min (1,105 s) on 8 cores, and 127.9 CPU minutes.
+CI wall time on a clean clone of commit 107646f: 35 minutes (2,099 s) on 8 cores, and 207.0 CPU minutes,
+over the 170 CPU minutes that CI must stay under (listed in signoff/pending). That run ended SIGNOFF
+PASS for both configurations and caught all four planted faults.
+
+The model testbench, its fault, the model inside the linearity testbench and the flow added about 40
+CPU minutes to the 128 of commit 73f4ee9. The clean-clone run of commit f1f00aa, with eight
+simulations at a time while two more ran beside CI, took 2,314 s and 217.8 CPU minutes and failed only
+model_agreement (0.2107 LSB at ff_hot sample 3), with the same Newton iterations in every testbench
+that both runs share. Every whole-core run holds about 1.5 GB, and eight at once share the memory
+bandwidth: the sweep deck of tt sample 2 from that run (37,339 iterations) took 64 CPU seconds alone,
+60 to 68 four at a time and 65 to 88 eight at a time, against 91 in the run itself.
+The clean-clone run of commit 467c76d ran five simulations at a time to ease that sharing, and took
+3,164 s and 210.1 CPU minutes, so fewer at a time saved 4% of the CPU time for 37% more wall time, and
+CI runs one simulation a core again. In that run the converter, linearity and settle testbenches alone
+took 165 CPU minutes for the same Newton iterations that, with the rest of CI, took 128 CPU minutes in
+the run of commit 73f4ee9, so the machine's speed moves CI's CPU time by as much as the testbenches
+that this run added.
 
 CI must finish within 120 minutes on a machine with only 2 cores, so it must stay under 170 CPU
 minutes as well as under 60 minutes on 8 cores. ``.ci/run`` ends by printing its wall time and its CPU
@@ -260,7 +374,9 @@ measurements and the linearity time limit of 30 minutes, gave the same figures i
 CPU minutes.
 
 ngspice's own counts (``rusage all``) of one run of each testbench. The CI rows come from the run of
-commit 3458854, with three to twelve simulations sharing the 8 cores; the others name their run.
+commit 3458854, with three to twelve simulations sharing the 8 cores, and the rows of the model, logic
+and flow testbenches from the run of commit 107646f; the others name their run. The counts do not move
+with the machine's load, and the CPU times do.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +401,41 @@ commit 3458854, with three to twelve simulations sharing the 8 cores; the others
      - 4,879 steps
      - 51 to 78 s
      - CI; five analyses, no fallback
+   * - model: DC deck with the threshold transients, nine samples
+     - 2,544 to 4,657 DC, 3,956 to 4,562 transient
+     - 1,282 to 1,352
+     - 26 to 36 s, of which 5 to 9 s transient
+     - CI of commit 107646f; about 19 s of each run reads the netlists
+   * - model: step transient, nine samples
+     - 7,359 to 7,900
+     - 1,938 to 2,047
+     - 31 to 61 s
+     - CI of commit 107646f; about 24 s of each run reads the netlists
+   * - model: Icarus, calibration, three sweeps and the tone
+     -
+     -
+     - 3 to 6 s
+     - CI of commit 107646f
+   * - linearity: the model's DC deck and Icarus on the same draw
+     - as the model's DC deck
+     -
+     - 23 to 33 s
+     - CI of commit 107646f
+   * - flow, synthesis to detailed routing and timing
+     -
+     -
+     - 7.7 min (282 s wall, two threads)
+     - CI of commit 107646f; in the run of commit f1f00aa detailed routing took 5.8 of 9.2 minutes
+   * - logic and reset (Icarus)
+     -
+     -
+     - under 10 s each
+     -
+   * - hold, tt, ss_cold, ff_hot and four ends at 85 C
+     - 8,999 to 11,908
+     - 3,487 to 3,522
+     - 8 to 10 s
+     - commit 7493bb2
    * - settle, tt, ss_cold, ff_hot
      - 27,690, 29,028, 25,990
      - 8,487, 8,740, 8,239

@@ -83,8 +83,8 @@ def plot_spectrum(folder, picture, samples_file):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("power (dBc)")
     axis.legend(loc="upper right", fontsize=7)
-    axis.set_title(f"Model output spectrum, {record.size} samples at 250 MS/s, {sample.name} "
-                   "(real-number model, parameters from the schematic blocks and extracted array)", fontsize=8)
+    axis.set_title(f"Model output spectrum, {sample.name}, {record.size} samples at 250 MS/s\n"
+                   "(real-number model, parameters from the schematic blocks and the extracted array)", fontsize=8)
     figure.tight_layout()
     figure.savefig(picture, dpi=DPI)
     print(f"wrote {picture}", flush=True)
