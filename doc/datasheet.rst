@@ -333,25 +333,6 @@ compare the model with the transistors sample by sample (model_agreement, at mos
 .. list-table::
    :header-rows: 1
 
-INL and DNL are endpoint figures in LSB of each sweep's own full scale. The model's SFDR comes from the
-mean of outp − outn over each clk_dac period of the tone, so settling and glitch are included. Its
-largest spur is the second harmonic at 19.9 MHz on six of the nine samples, which the model takes from
-the different settling of cells that switch on and off. The sfdr row (60 dBc) is met on every sample, and
-the sfdr_goal stretch row (66 dBc) is missed on five of the nine.
-
-Where the model departs from the transistors: it sees the bus currents at their DC levels when the
-comparator decides, and it carries settling as an area per class of cell rather than each cell's own
-waveform. A unit whose crossing lies close to a whole code can still be trimmed one LSB/4 apart: one to
-three of the 15 units on tt sample 3, the three ss_cold samples and ff_hot sample 3, and none on the
-other four.
-
-Calibration tables
-------------------
-
-The architecture trims every MSB unit to the reference. The specification describes a table of the
-cumulative MSB error less its endpoint line, which makes each MSB step equal to the mean unit instead.
-The model builds both tables from the same stored unit errors and sweeps the converter with each:
-
    * - Corner, sample
      - INL before, transistors
      - INL before, model
@@ -452,6 +433,25 @@ The model builds both tables from the same stored unit errors and sweeps the con
      - 0.236
      - 64.41
      - 39.8
+
+INL and DNL are endpoint figures in LSB of each sweep's own full scale. The model's SFDR comes from the
+mean of outp − outn over each clk_dac period of the tone, so settling and glitch are included. Its
+largest spur is the second harmonic at 19.9 MHz on six of the nine samples, which the model takes from
+the different settling of cells that switch on and off. The sfdr row (60 dBc) is met on every sample, and
+the sfdr_goal stretch row (66 dBc) is missed on five of the nine.
+
+Where the model departs from the transistors: it sees the bus currents at their DC levels when the
+comparator decides, and it carries settling as an area per class of cell rather than each cell's own
+waveform. A unit whose crossing lies close to a whole code can still be trimmed one LSB/4 apart: one to
+three of the 15 units on tt sample 3, the three ss_cold samples and ff_hot sample 3, and none on the
+other four.
+
+Calibration tables
+------------------
+
+The architecture trims every MSB unit to the reference. The specification describes a table of the
+cumulative MSB error less its endpoint line, which makes each MSB step equal to the mean unit instead.
+The model builds both tables from the same stored unit errors and sweeps the converter with each:
 
 .. list-table::
    :header-rows: 1
