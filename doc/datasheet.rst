@@ -449,7 +449,7 @@ other four.
 Calibration tables
 ------------------
 
-The architecture trims every MSB unit to the reference. The specification describes a table of the
+Ebecal trims every MSB unit to the reference. The specification describes a table of the
 cumulative MSB error less its endpoint line, which makes each MSB step equal to the mean unit instead.
 The model builds both tables from the same stored unit errors and sweeps the converter with each:
 
