@@ -22,12 +22,13 @@ Vmn holdn outn 0
 Vstep step 0 0
 
 * comparator clock high, so that the latch rests in its reset phase
-* In the threshold transients clk_cmp falls at 27 ns with a kit gate's edge. A kit buffer here made the
-* single-cell analysis at ss_cold fall back to gmin stepping, and the comparator's own inverter drives
-* the latch in either case.
+* In the threshold transients clk_cmp falls at 27 ns with a kit gate's edge, through 50 ohm. A kit
+* buffer here made the single-cell analysis at ss_cold fall back to gmin stepping, and the comparator's
+* own inverter drives the latch in either case.
 .param orient=0
 Vswap swap 0 {orient * vdd}
-Vclk_cmp clk_cmp 0 dc {vdd} pulse({vdd} 0 27n 0.15n 0.15n 24.8n 50n)
+Vclk_cmp clk_cmp_source 0 dc {vdd} pulse({vdd} 0 27n 0.15n 0.15n 24.8n 50n)
+Rclk_cmp clk_cmp_source clk_cmp 50
 
 * trial step on the buses for the threshold transients, off in every DC analysis
 * Vlevel is added to bus_u - bus_r in uA, and Vprevious is the previous trial's level less the tested one.

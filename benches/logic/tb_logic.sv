@@ -45,6 +45,11 @@ module tb_logic;
         if (got !== want) fail($sformatf("%s is %b, expected %b", what, got, want));
     endtask
 
+    task automatic begin_phase(input string name);
+        phase = name;
+        $display("%s", phase);
+    endtask
+
     task automatic finish_run;
         $display("%0d checks made, %0d failed", checks, failures);
         $display("failures = %0d", failures);
@@ -454,26 +459,22 @@ module tb_logic;
         nominal = {cases, "/logic_nominal.txt"};
         overrun = {cases, "/logic_overrun.txt"};
 
-        phase = "nominal, clk_dac stopped";
-        $display("%s", phase);
+        begin_phase("nominal, clk_dac stopped");
         calibrate(nominal, 1'b0);
         check_table_handover();
         check_conversion();
         for (int m = 0; m < 16; m++) stopped_table[m] = stored_table[m];
 
-        phase = "reset in conversion";
-        $display("%s", phase);
+        begin_phase("reset in conversion");
         check_reset();
 
-        phase = "nominal, clk_dac running";
-        $display("%s", phase);
+        begin_phase("nominal, clk_dac running");
         calibrate(nominal, 1'b1);
         compare_tables("clk_dac stopped");
         check_table_handover();
         check_conversion();
 
-        phase = "reset in the search";
-        $display("%s", phase);
+        begin_phase("reset in the search");
         repeat (4) @(posedge clk_cal);
         rst_n = 1'b0;
         repeat (4) @(posedge clk_cal);
@@ -481,23 +482,19 @@ module tb_logic;
         repeat (100) @(posedge clk_cal);
         check_reset();
 
-        phase = "nominal after a reset in the search";
-        $display("%s", phase);
+        begin_phase("nominal after a reset in the search");
         calibrate(nominal, 1'b1);
         check_table_handover();
 
-        phase = "overrun, clk_dac stopped";
-        $display("%s", phase);
+        begin_phase("overrun, clk_dac stopped");
         calibrate(overrun, 1'b0);
         check_table_handover();
         check_conversion();
 
-        phase = "reset after a clamped table";
-        $display("%s", phase);
+        begin_phase("reset after a clamped table");
         check_reset();
 
-        phase = "reset in the table write";
-        $display("%s", phase);
+        begin_phase("reset in the table write");
         repeat (4) @(posedge clk_cal);
         #7 rst_n = 1'b1;
         cycles = 0;
@@ -510,8 +507,7 @@ module tb_logic;
         if (cycles >= CAL_LIMIT) fail("table entry 7 never written");
         check_reset();
 
-        phase = "nominal after a reset in the table write";
-        $display("%s", phase);
+        begin_phase("nominal after a reset in the table write");
         calibrate(nominal, 1'b0);
         compare_tables("the first calibration");
         check_table_handover();
