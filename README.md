@@ -82,9 +82,30 @@ array passed KLayout's and Magic's DRC, LVS and extraction. One figure outside C
 the midcode glitch area at ss, 85 °C, 1.71 V with high passives (3.47 pV·s against 3), which is listed
 in signoff/pending.
 
-CI took 35 minutes (2,099 s) on 8 cores and 207.0 CPU minutes (printed by .ci/run), against the limits
-of 60 minutes and 170 CPU minutes. The CPU time is over its limit and is listed in signoff/pending.
-doc/verification.rst gives each testbench's Newton iterations and CPU time.
+CI wall time on a clean clone of commit f1f0a5f, which changes only documents after commit 107646f and
+gave the same figures to the last digit: 33 minutes (1,960 s) on 8 cores, under the 60-minute limit, and
+190.7 CPU minutes (printed by .ci/run), over the 170-minute limit and listed in signoff/pending. The run
+of commit 107646f took 35 minutes (2,099 s) and 207.0 CPU minutes. ngspice's own counts (`rusage all`)
+in the run of commit f1f0a5f, which do not move with the machine's load:
+
+| Testbench | Runs | Newton iterations a run | Timepoints a run | CPU time a run |
+|---|---|---|---|---|
+| converter | 3 corners | 153,765 to 177,424 | 38,302 to 41,573 | 15.5 to 18.2 min |
+| linearity: calibration | 9 samples | 81,768 to 143,105 | 19,252 to 21,973 | 7.7 to 13.3 min |
+| linearity: DC sweeps | 9 samples | 35,143 to 42,511 | 4,879 steps | 58 to 75 s |
+| linearity and model: the model's DC deck with its threshold transients | 18 | 2,544 to 4,657 DC, 3,956 to 4,562 transient | 1,282 to 1,352 | 22 to 30 s |
+| model: step transient | 9 samples | 7,359 to 7,900 | 1,938 to 2,047 | 39 to 54 s |
+| model: Icarus | 9 samples | | | 3 s |
+| model under the planted fault | 9 samples | as the model | | 65 to 87 s |
+| settle | 3 corners | 25,990 to 29,028 | 8,239 to 8,740 | 127 to 179 s |
+| array_step (array configuration) | 3 corners | 15,577 to 17,883 | 4,559 to 4,750 | about 1 min |
+| startup | 3 corners | 3,221 to 3,278 | 1,515 to 1,517 | 3.5 s |
+| opamp | 12 corner ends | 528 to 2,475 | AC | under 2.1 s |
+| carry | 12 corner ends | 977 to 1,672 | DC | under 1.4 s |
+| flow (OpenROAD, two threads) | 1 | | | 7.6 min (277 s wall) |
+| logic, reset (Icarus) | 1 each | | | under 10 s |
+
+doc/verification.rst gives the structure and history behind these costs.
 
 ## Using the converter
 
