@@ -17,9 +17,9 @@ RCLK clk_src clk_pin 50
 XPIN clk_pin 0 0 vddd vddd clk_i sky130_fd_sc_hd__clkbuf_4
 XCLOCK clk_i 0 master_open master_hold slave_open slave_hold vdda 0 ebecal_clock
 
-* thermometer code 0, then 15 units from the edge at 11 ns, and 0 again from the edge at 27 ns
+* thermometer code 0, then 15 units from the edge at 7 ns, and 0 again from the edge at 15 ns
 * The data moves 0.3 ns after a rising edge, as the output register drives it, through one buffer a driver.
-VD d_src 0 pwl(0 0 9.3n 0 9.4n {vddd} 25.3n {vddd} 25.4n 0)
+VD d_src 0 pwl(0 0 5.3n 0 5.4n {vddd} 13.3n {vddd} 13.4n 0)
 RD d_src d_pin 50
 XB0 d_pin 0 0 vddd vddd d0 sky130_fd_sc_hd__buf_2
 XB1 d_pin 0 0 vddd vddd d1 sky130_fd_sc_hd__buf_2
@@ -82,8 +82,12 @@ XRU vdda bus_u 0 sky130_fd_pr__res_high_po w=5.73 l=26.11
 
 * tighten the tolerance
 * Half an LSB is 3.9 uA of a 7.5 mA differential step, which the default reltol would blur.
-.options reltol=1e-5 klu
-.tran 20p 43n
+* The wiring extracted with resistance holds resistors from milliohms to teraohms. At the default
+* pivot threshold the same netlist, its nodes only numbered apart, took 1,760 or 13,819 Newton
+* iterations for the first 3 ns; pivrel=0.1 took 1,340. Newton also chased the default 1 pA
+* absolute tolerance, and 10 nA (0.003 LSB) gave the same settling within 0.02 ns as 100 nA.
+.options reltol=1e-5 abstol=1e-8 vntol=1e-5 pivrel=0.1 klu
+.tran 20p 23n
 
 .control
 save clk_pin d_pin vgate vcas i(vmp) i(vmn) tp7 tn7
