@@ -8,9 +8,10 @@ GRID = 0.005
 LAYER = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20),
 }
-TEXT = {"met1": (68, 5), "met2": (69, 5), "substrate": (64, 59)}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "substrate": (64, 59)}
 
 # Stacks from left to right: U<n> unit, R reference, D dummy.
 # The reference takes the centre and every third slot out from it, so its centroid is the
@@ -30,6 +31,10 @@ LICON_PITCH = 0.34
 MCON = 0.17
 MCON_PITCH = 0.36
 VIA = 0.15
+VIA_PITCH = 0.32
+VIA2 = 0.2               # via2 and via3
+VIA2_PITCH = 0.4
+TAP_PITCH = 5.1          # tap contacts; the rows carry no current, and each cut is a node of the RC extraction
 GATE_GAP = 0.08          # licon to gate
 END_DIFF = 0.31          # diffusion from the end gate to the outer edge
 STRIP_M1 = 0.29          # met1 over a source or drain, wide enough to enclose a via
@@ -52,19 +57,63 @@ TOP = 49.5
 TAP_HEIGHT = 0.53
 W = 8.0                  # every finger is 8 um wide
 
+# Wiring that carries DC current, against the kit's average-current limits at 90 C (met1 and met2
+# 2.8 mA/um, met3 and met4 6.8 mA/um, via1 0.29 mA, via2 and via3 0.48 mA) and its sheet
+# resistance (met1 and met2 0.125 ohm/sq, met3 and met4 0.047, a via1 4.5 ohm, a via2 or via3
+# 3.41). A unit is 250 uA, and the 24 live stacks return 6.0 mA.
+#
+# vssa, the source return. Each stack's source strip drops through 10 via1 (25 uA each, 9%), a met2
+# pad and 19 via2 (13 uA, 3%) onto a met3 band 18.4 um tall, and 19 via3 (3%) tie the band to a
+# met4 plane over the whole array: 0.16 mV from strip to band, the same in every stack. The pin is
+# the plane's bottom edge, labelled at its centre. The band and the plane carry the 6.0 mA along
+# the array in parallel, 3.0 mA each side of the pin (at most 0.16 and 0.06 mA/um, 2% and 1%). In the
+# array_rail testbench at tt the stacks' source contacts sit 0.11 to 0.20 mV above the pin, against
+# 0.43 LSB of unit current a millivolt. The extraction puts 12 ohm of source diffusion between each
+# device's terminal and its contacts, another 2.9 mV that is the same in every stack.
+#
+# outp and outn. met3 tracks 2 um wide over the switches carry up to 3.75 mA at the pin
+# (1.9 mA/um, 28%), 7.6 ohm end to end, 14 mV from the pin to the far unit with every unit on one
+# output. Each switch drain lands through one via1 and one via2 (125 uA, 43% and 26%).
+#
+# nref. A met3 track 2.5 um wide over the cascodes carries 2.25 mA at the pin (0.9 mA/um, 13%),
+# 7 mV from the pin to the far reference stack. Each cascode drain lands through one via1 and one
+# via2 (63 uA, 22% and 13%).
+#
+# A unit's own path. The source's drain rises on its 0.29 um met1 strip (0.86 mA/um, 31%), the
+# cascode's five source strips are joined on a 0.5 um met2 track (its middle via1 passes 190 uA,
+# 65%), and the drains reach the switches over casc_low, a 0.3 um met1 riser (0.83 mA/um, 30%)
+# with two via1 at each end (125 uA, 43%), and casc_high. bus_u carries one unit at a time
+# (0.25 mA/um on 1 um of met2). The gate lines and the tap rows carry no DC current.
+
 # met2 tracks across the array (bottom, top)
 TRACK = {
     "vgate": (M1_ROW - 0.715, M1_ROW - 0.215),
-    "vssa_source": (M1_ROW + 0.5, M1_ROW + 1.1),
     "vcas": (M2_ROW - 0.715, M2_ROW - 0.215),
     "src": (M2_ROW + 0.6, M2_ROW + 1.1),
-    "casc_low": (M2_ROW + 2.0, M2_ROW + 2.5),
-    "nref": (M2_ROW + 3.5, M2_ROW + 4.5),
-    "casc_high": (SWITCH_ROW + 0.6, SWITCH_ROW + 1.1),
-    "outp": (SWITCH_ROW + 1.8, SWITCH_ROW + 2.8),
-    "outn": (SWITCH_ROW + 3.5, SWITCH_ROW + 4.5),
-    "bus_u": (SWITCH_ROW + 5.2, SWITCH_ROW + 6.2),
+    "casc_low": (M2_ROW + 2.0, M2_ROW + 2.7),
+    "casc_high": (SWITCH_ROW + 0.4, SWITCH_ROW + 1.1),
+    "bus_u": (SWITCH_ROW + 6.3, SWITCH_ROW + 7.3),
 }
+
+# met3 tracks across the array (bottom, top), and the heights of the via1 and via2 that land each
+# drain on them
+TRACK3 = {
+    "nref": (M2_ROW + 3.3, M2_ROW + 5.8),
+    "outp": (SWITCH_ROW + 1.5, SWITCH_ROW + 3.5),
+    "outn": (SWITCH_ROW + 3.9, SWITCH_ROW + 5.9),
+}
+LANDING = {
+    "nref": (M2_ROW + 3.77, M2_ROW + 4.2),
+    "outp": (SWITCH_ROW + 1.8, SWITCH_ROW + 2.23),
+    "outn": (SWITCH_ROW + 4.2, SWITCH_ROW + 4.63),
+}
+
+# source return: met2 pad over each source strip, its via2 and via3 columns, the met3 band
+PAD = (-0.2, 1.25)       # from the source strip's centre
+VIA2_X = 1.0
+VIA3_X = 2.0
+BAND_TOP = 18.4
+RETURN_ROWS = (M1_ROW + 0.4, M1_ROW + 7.6)
 
 # x offsets within a column
 M2_X = 0.5
@@ -101,6 +150,12 @@ class Drawing:
 
     def via(self, x, y):
         self.square("via", x, y, VIA)
+
+    def landing(self, x, low, high):
+        """Drain strip at x up to a met3 track: via1 at low, via2 at high, on a met2 pad."""
+        self.via(x, low)
+        self.square("via2", x, high, VIA2)
+        self.rect("met2", x - 0.145, low - VIA / 2 - 0.085, x + 0.145, high + VIA2 / 2 + 0.09)
 
 
 def column_strips(length, size, pitch, edge):
@@ -171,13 +226,13 @@ def tap_row(draw, y0, strap):
     centre = y0 + TAP_HEIGHT / 2
     draw.rect("tap", LEFT, y0, RIGHT, y0 + TAP_HEIGHT)
     draw.rect("psdm", LEFT - IMPLANT, y0 - IMPLANT, RIGHT + IMPLANT, y0 + TAP_HEIGHT + IMPLANT)
-    for x in column_strips(RIGHT - LEFT, LICON, LICON_PITCH, 0.12):
+    for x in column_strips(RIGHT - LEFT, LICON, TAP_PITCH, 0.12):
         draw.square("licon", LEFT + x, centre, LICON)
     draw.rect("li1", LEFT, centre - BAR / 2, RIGHT, centre + BAR / 2)
     draw.rect("met2", SPINE[0], centre - 0.265, RIGHT, centre + 0.265)
     draw.via(sum(SPINE) / 2, centre)
     if strap:
-        for x in column_strips(RIGHT - LEFT, MCON, MCON_PITCH, 0.06):
+        for x in column_strips(RIGHT - LEFT, LICON, TAP_PITCH, 0.12):
             draw.square("mcon", LEFT + x, centre, MCON)
         draw.rect("met1", LEFT, centre - 0.165, RIGHT, centre + 0.165)
         for index in range(len(COLUMNS) + 1):
@@ -226,7 +281,7 @@ def draw_column(draw, index, kind):
     draw.square("mcon", m1_contact, m1_gate, MCON)
     draw.square("met1", m1_contact, m1_gate, 0.35)
     draw.via(m1_contact, m1_gate)
-    draw.via(m1_strips[0], sum(TRACK["vssa_source"]) / 2)
+    source_return(draw, m1_strips[0])
 
     # run the source's drain up into the cascode's middle source strip
     low, _ = strip_span(M1_ROW)
@@ -248,7 +303,7 @@ def draw_column(draw, index, kind):
     # join the reference's drains on nref
     if kind == "R":
         for strip in drains:
-            draw.via(strip, sum(TRACK["nref"]) / 2)
+            draw.landing(strip, *LANDING["nref"])
         return
 
     # take the cascode's drains up to the switches
@@ -257,9 +312,10 @@ def draw_column(draw, index, kind):
     for strip in drains:
         draw.via(strip, casc_low)
     draw.rect("met2", drains[0] - 0.3, TRACK["casc_low"][0], x + LINK_X + 0.2, TRACK["casc_low"][1])
-    draw.rect("met1", x + LINK_X - 0.15, casc_low - 0.25, x + LINK_X + 0.15, casc_high + 0.25)
-    draw.via(x + LINK_X, casc_low)
-    draw.via(x + LINK_X, casc_high)
+    draw.rect("met1", x + LINK_X - 0.15, casc_low - 0.33, x + LINK_X + 0.15, casc_high + 0.33)
+    for y in (casc_low, casc_high):
+        draw.via(x + LINK_X, y - VIA_PITCH / 2)
+        draw.via(x + LINK_X, y + VIA_PITCH / 2)
 
     # draw the switches, casc on the even strips and the output on the odd ones
     unit = kind[1:]
@@ -276,8 +332,26 @@ def draw_column(draw, index, kind):
         for strip in strips[0::2]:
             draw.via(strip, casc_high)
         for strip in strips[1::2]:
-            draw.via(strip, sum(TRACK[output]) / 2)
+            if output in LANDING:
+                draw.landing(strip, *LANDING[output])
+            else:
+                draw.via(strip, sum(TRACK[output]) / 2)
     draw.rect("met2", first - 0.3, TRACK["casc_high"][0], x + LINK_X + 0.2, TRACK["casc_high"][1])
+
+
+def source_return(draw, strip):
+    """Source strip down to the met3 band: via1 on every other mcon, met2 pad, via2 column."""
+    for y in column_strips(W, MCON, MCON_PITCH, 0.3)[1:-1:2]:
+        draw.via(strip, M1_ROW + y)
+    draw.rect("met2", strip + PAD[0], RETURN_ROWS[0] - 0.3, strip + PAD[1], RETURN_ROWS[1] + 0.3)
+    for y in return_rows():
+        draw.square("via2", strip + VIA2_X, y, VIA2)
+
+
+def return_rows():
+    span = RETURN_ROWS[1] - RETURN_ROWS[0]
+    count = int(span / VIA2_PITCH + 1e-9) + 1
+    return [RETURN_ROWS[0] + index * VIA2_PITCH for index in range(count)]
 
 
 def tap_contacts(draw, y0, xs):
@@ -300,7 +374,22 @@ def build():
     tap_row(draw, TAP_TOP, strap=False)
     tap_contacts(draw, TAP_TOP, TOP_TIE_X)
     draw.rect("met1", SPINE[0], TAP_BOTTOM, SPINE[1], TAP_TOP + TAP_HEIGHT)
-    draw.text("substrate", "vssa", LEFT + 0.3, TAP_BOTTOM + TAP_HEIGHT / 2)
+
+    # draw the source return: met3 band, met4 plane, via3 stitches at every column
+    draw.rect("met3", LEFT, TAP_BOTTOM, RIGHT, BAND_TOP)
+    draw.rect("met4", LEFT, TAP_BOTTOM, RIGHT, TOP)
+    for index in range(len(COLUMNS)):
+        for y in return_rows():
+            draw.square("via3", index * PITCH + M1_X + 0.145 + VIA3_X, y, VIA2)
+
+    # Tie the tap rows to the return at the pin only, so that they carry no share of its current.
+    pin = (LEFT + RIGHT) / 2
+    tap_centre = TAP_BOTTOM + TAP_HEIGHT / 2
+    for offset in (-0.6, -0.2, 0.2, 0.6):
+        draw.square("via2", pin + offset, tap_centre, VIA2)
+        draw.square("via3", pin + offset, tap_centre + 0.4, VIA2)
+    draw.text("met4", "vssa", pin, tap_centre + 0.4)
+    draw.text("substrate", "vssa", pin, tap_centre)
 
     # draw the stacks
     for index, kind in enumerate(COLUMNS):
@@ -310,13 +399,11 @@ def build():
     for name, (low, high) in TRACK.items():
         if name in ("src", "casc_low", "casc_high"):
             continue
-        start = SPINE[0] if name == "vssa_source" else -0.6
-        draw.rect("met2", start, low, RIGHT, high)
-        if name == "vssa_source":
-            draw.via(sum(SPINE) / 2, (low + high) / 2)
-        else:
-            draw.text("met2", name, -0.4, (low + high) / 2)
-    draw.text("met2", "vssa", SPINE[0] + 0.1, TAP_BOTTOM + TAP_HEIGHT / 2)
+        draw.rect("met2", -0.6, low, RIGHT, high)
+        draw.text("met2", name, -0.4, (low + high) / 2)
+    for name, (low, high) in TRACK3.items():
+        draw.rect("met3", -0.6, low, RIGHT, high)
+        draw.text("met3", name, -0.4, (low + high) / 2)
     return draw.cell
 
 
