@@ -172,7 +172,10 @@ buses stayed at 1.01 V or more. The splitter's gate line (vsplit) settled within
 after the ramp, inside the 5 us that reset must wait.
 
 One figure misses: the midcode glitch area at ss_hot_rhigh is 3.47 pV s against the stretch goal of
-3 pV s, which gates nothing. It is listed in signoff/pending.
+3 pV s, which gates nothing. It is listed in signoff/pending. With the source return of the array
+redrawn (commit 6ebaeff), the settle testbench at ss_hot_rhigh gave 1.75 ns and 3.35 pV s (signoff sim
+of crossings/ebecal_crossings.toml, array extracted with capacitance only). No other figure of this note
+was run again on the redrawn array.
 
 Linearity at the headroom corner and with the supplies apart
 ------------------------------------------------------------

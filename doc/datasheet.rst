@@ -10,7 +10,8 @@ LSBs are split from the reference itself, so the MSB steps and the LSB segment s
 Every figure in this datasheet names the run that made it and whether it comes from the real-number model,
 from the schematic or from the extracted layout. The unit array is drawn and extracted. Every other analog
 block is a schematic with estimated wire loads, and the logic is RTL or, for its timing, the routed block.
-Unless a line names another run, the figures come from the clean-clone CI run of commit 107646f.
+Unless a line names another run, the figures come from the clean-clone CI run of commit 6ebaeff, and
+the whole-core figures simulate the array extracted with capacitance only.
 
 Block diagram
 -------------
@@ -106,7 +107,7 @@ Power-up and reset
 
 Hold rst_n low for at least 5 µs after vdda and vddd have both reached 1.71 V, so that the bias generator
 has settled before the first unit is measured. The gate line of the current sources settles within 1% in
-1.07 to 1.82 µs after the supply ramp (startup testbench). clk_cal must run while rst_n is released.
+1.07 to 1.83 µs after the supply ramp (startup testbench). clk_cal must run while rst_n is released.
 
 When rst_n is released, the converter calibrates itself and raises cal_done 228 clk_cal cycles later
 (11.4 µs at 20 MHz, against the specification's 256 cycles). Until cal_done is high the outputs carry no
@@ -161,10 +162,12 @@ the same unit errors (Calibration tables, below).
 Characteristics
 ---------------
 
-The figures below come from the clean-clone CI run of commit 107646f (``signoff run`` of
+The figures below come from the clean-clone CI run of commit 6ebaeff (``signoff run`` of
 signoff/ebecal.toml and signoff/ebecal_array.toml). Analog figures come from the schematic blocks with the
-extracted unit array, at the three corners: tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, resistors
-and capacitors high) and ff_hot (ff, 1.89 V, 85 °C, resistors and capacitors low). Rows with mismatch
+unit array extracted with capacitance only, except settle_array and array_rail, which simulate the array
+alone extracted with its wire resistance too. They are given at the three corners: tt (1.80 V, 27 °C),
+ss_cold (ss, 1.71 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 °C, resistors and
+capacitors low). Rows with mismatch
 give the worst of three fixed samples. The sfdr rows come from the model.
 
 .. list-table::
@@ -179,9 +182,9 @@ give the worst of three fixed samples. The sfdr rows come from the model.
      - Testbench
    * - function_typical, function: worst sampled error of a full-scale 10 MHz sine after calibration
      - ≤ 1 LSB
-     - 0.103
-     - 0.097
-     - 0.109
+     - 0.106
+     - 0.100
+     - 0.111
      - converter
    * - full scale (printed)
      - 4 mA
@@ -203,9 +206,9 @@ give the worst of three fixed samples. The sfdr rows come from the model.
      - converter
    * - inl_after: peak endpoint INL after calibration, 1024-code DC sweep
      - ≤ 1.0 LSB
-     - 0.379
+     - 0.360
      - 0.399
-     - 0.492
+     - 0.415
      - linearity
    * - inl_before (stretch, printed beside it)
      -
@@ -217,55 +220,61 @@ give the worst of three fixed samples. The sfdr rows come from the model.
      - ≤ 0.5 LSB
      - 0.223
      - 0.256
-     - 0.229
+     - 0.243
      - linearity
    * - trim_codes: averaged trim code against the exhaustive DC searches
      - ≤ 1 code
      - 0.428
      - 0.452
-     - 0.458
+     - 0.483
      - linearity
    * - model_agreement: peak INL after calibration, model against transistors
      - ≤ 0.2 LSB
-     - 0.005
+     - 0.154
      - 0.129
-     - 0.058
+     - 0.019
      - linearity
    * - sfdr: coherent 9.949 MHz full-scale tone at 250 MS/s, 4096 samples, after calibration
      - ≥ 60 dBc
-     - 63.00 dBc
-     - 68.56 dBc
-     - 61.76 dBc
+     - 62.94 dBc
+     - 68.45 dBc
+     - 61.69 dBc
      - model
    * - sfdr_goal (stretch)
      - ≥ 66 dBc
-     - missed on samples 1 and 3 (63.00, 64.38)
-     - met (68.56 at worst)
-     - missed on all three (61.76 to 64.41)
+     - missed on samples 1 and 3 (62.94, 64.32)
+     - met (68.45 at worst)
+     - missed on all three (61.69 to 64.39)
      - model
    * - settle: full-scale step to 0.5 LSB
      - ≤ 3 ns
-     - 1.29 ns
-     - 1.49 ns
+     - 1.26 ns
+     - 1.53 ns
      - 1.14 ns
      - settle
    * - glitch (stretch): midcode glitch area
      - ≤ 3 pV·s
-     - 2.46
      - 2.43
-     - 2.42
+     - 2.38
+     - 2.41
      - settle
-   * - settle_array: the drawn array alone with its drivers and bias
+   * - settle_array: the drawn array alone with its drivers and bias, with its wire resistance
      - ≤ 3 ns
-     - 1.254 ns
-     - 1.510 ns
-     - 1.109 ns
+     - 1.598 ns
+     - 1.947 ns
+     - 1.382 ns
      - array_step
+   * - array_rail: largest difference between two units' currents from the drawn wiring, nominal devices
+     - ≤ 0.25 LSB
+     - 0.065
+     - 0.065
+     - 0.063
+     - array_rail
    * - phase_margin of the bias loop with the gate-line load
      - ≥ 50°
-     - 72.8°
-     - 79.0°
-     - 68.6°
+     - 72.7°
+     - 78.8°
+     - 68.4°
      - opamp
    * - loop_gain at −40 and 85 °C and 1.71 and 1.89 V
      - ≥ 60 dB
@@ -293,8 +302,8 @@ give the worst of three fixed samples. The sfdr rows come from the model.
      - carry
    * - startup: vgate within 1% of its final value after the supply ramp
      - ≤ 5 µs
-     - 1.39 µs
-     - 1.82 µs
+     - 1.40 µs
+     - 1.83 µs
      - 1.07 µs
      - startup
    * - logic_bench: failed checks of the logic around the model (RTL)
@@ -317,7 +326,8 @@ give the worst of three fixed samples. The sfdr rows come from the model.
      - flow
 
 The array's own configuration passed KLayout's and Magic's DRC (no violation), LVS (95 devices and 52
-ports) and extraction (1,069 fF of wiring), and its area is 16,215 µm².
+ports) and extraction with resistance (1,503 fF and 12,431 resistors of wiring), and its area is
+16,215 µm².
 
 Model and transistors
 ---------------------
@@ -346,12 +356,12 @@ compare the model with the transistors sample by sample (model_agreement, at mos
    * - tt 1
      - 2.033
      - 2.034
-     - 0.379
+     - 0.229
      - 0.383
-     - 0.003
-     - 0.111
+     - 0.154
+     - 0.171
      - 0.118
-     - 63.00
+     - 62.94
      - 19.9
    * - tt 2
      - 3.159
@@ -361,7 +371,7 @@ compare the model with the transistors sample by sample (model_agreement, at mos
      - 0.005
      - 0.172
      - 0.166
-     - 70.04
+     - 69.90
      - 19.9
    * - tt 3
      - 3.433
@@ -371,7 +381,7 @@ compare the model with the transistors sample by sample (model_agreement, at mos
      - 0.004
      - 0.223
      - 0.228
-     - 64.38
+     - 64.32
      - 19.9
    * - ss_cold 1
      - 2.292
@@ -381,17 +391,17 @@ compare the model with the transistors sample by sample (model_agreement, at mos
      - 0.129
      - 0.166
      - 0.154
-     - 70.37
+     - 70.43
      - 69.6
    * - ss_cold 2
      - 3.546
      - 3.546
-     - 0.362
+     - 0.328
      - 0.330
-     - 0.032
+     - 0.002
      - 0.203
      - 0.151
-     - 68.56
+     - 68.45
      - 19.9
    * - ss_cold 3
      - 3.852
@@ -401,7 +411,7 @@ compare the model with the transistors sample by sample (model_agreement, at mos
      - 0.025
      - 0.256
      - 0.191
-     - 70.21
+     - 70.24
      - 29.8
    * - ff_hot 1
      - 1.956
@@ -411,7 +421,7 @@ compare the model with the transistors sample by sample (model_agreement, at mos
      - 0.003
      - 0.143
      - 0.149
-     - 61.76
+     - 61.69
      - 19.9
    * - ff_hot 2
      - 3.040
@@ -421,17 +431,17 @@ compare the model with the transistors sample by sample (model_agreement, at mos
      - 0.000
      - 0.201
      - 0.200
-     - 63.29
+     - 63.21
      - 19.9
    * - ff_hot 3
      - 3.312
      - 3.310
-     - 0.492
+     - 0.415
      - 0.434
-     - 0.058
-     - 0.229
+     - 0.019
+     - 0.243
      - 0.236
-     - 64.41
+     - 64.39
      - 39.8
 
 INL and DNL are endpoint figures in LSB of each sweep's own full scale. The model's SFDR comes from the
@@ -443,8 +453,8 @@ the sfdr_goal stretch row (66 dBc) is missed on five of the nine.
 Where the model departs from the transistors: it sees the bus currents at their DC levels when the
 comparator decides, and it carries settling as an area per class of cell rather than each cell's own
 waveform. A unit whose crossing lies close to a whole code can still be trimmed one LSB/4 apart: one to
-three of the 15 units on tt sample 3, the three ss_cold samples and ff_hot sample 3, and none on the
-other four.
+three of the 15 units on tt samples 1 and 3, the three ss_cold samples and ff_hot sample 3, and none on
+the other three.
 
 Calibration tables
 ------------------
@@ -529,7 +539,9 @@ specification's ranges that the three corners leave out: slow and cold at the hi
 the low supply, slow and hot at the low supply with high and with low passives, slow and cold with low
 passives, fast and hot with high passives, and the two supplies 0.18 V apart in both directions
 (schematic blocks with the extracted array, commit 464fefe and later, before the model and the logic's
-timing change, which leave the analog blocks alone).
+timing change, which leave the analog blocks alone, and before the array's source return was redrawn).
+On the redrawn array (commit 6ebaeff) only the settle testbench at ss, 85 °C, 1.71 V with high passives
+was run again: 1.75 ns and 3.35 pV·s.
 
 .. list-table::
    :header-rows: 1
@@ -611,6 +623,10 @@ blocks with the extracted array, commit e676ade). Assert rst_n, and so calibrate
 temperature has moved by more than 50 °C since the last calibration, which keeps DNL within about 0.4 LSB
 and INL within about 0.75 LSB.
 
+**vssa connection.** The array's figures take vssa at one point, the centre of the met4 plane's
+bottom edge, where the pin is labelled. Join the plane to the supply there or along that edge; a feed at
+one end of the array lengthens the return of the far stacks, which no testbench has simulated.
+
 **cal_error.** cal_error is raised when a table entry had to be clamped to 0 or 127, because the sum of the
 unit errors overran the calibration DAC's range (±15.9 LSB single-ended). The converter still converts, but
 the clamped thermometer codes are corrected only in part, so INL is not guaranteed. In the CI runs no sample
@@ -623,28 +639,83 @@ Plots
 .. figure:: linearity_worst.png
 
    Endpoint INL and DNL before and after calibration of the sample with the largest INL after calibration,
-   from the DC sweeps of the linearity testbench (schematic blocks with the extracted array, CI run of commit 107646f).
+   from the DC sweeps of the linearity testbench (schematic blocks with the array extracted with
+   capacitance only, CI run of commit 6ebaeff).
 
 .. figure:: model_spectrum.png
 
    Output spectrum of the real-number model for the sample with the lowest SFDR, 4096 samples of a
    9.949 MHz full-scale tone at 250 MS/s (model, with parameters from block simulations of the schematic
-   blocks and the extracted array, CI run of commit 107646f).
+   blocks and the array extracted with capacitance only, CI run of commit 6ebaeff).
 
 .. figure:: step_extracted.png
 
    Full-scale step at the corner with the slowest settling, outn − outp across the loads and its distance
-   from the final level (extracted array with schematic drivers, settle testbench, CI run of commit 107646f).
+   from the final level (array extracted with capacitance only, schematic drivers, settle testbench, CI
+   run of commit 6ebaeff).
 
 .. figure:: ebecal_array.png
 
    The drawn unit array, 326.8 by 49.6 µm (16,215 µm²), with its stack map: the nine reference stacks
-   spread about the centre and the units in mirrored pairs of the switching order (layout).
+   spread about the centre and the units in mirrored pairs of the switching order (layout; the met3 band
+   and tracks are shown, the met4 plane over the whole array is not).
 
 Layout
 ------
 
 The unit array is one row of 27 stacks (the 15 units, the nine reference stacks and three dummies) between
-rows of dummy sources and four p-tap rows, 326.8 by 49.6 µm. It passes KLayout's and Magic's DRC, LVS
-against the schematic, and extraction, and the settling row holds on the extracted array alone
-(1.109 to 1.510 ns, array_step testbench). The logic is placed and routed by the kit's stock OpenROAD flow for sky130hd (no routing violation, worst setup slack 0.102 ns and hold slack 0.100 ns at the slow and fast Liberty corners with a 5% derate, 1,936 cells in 212.5 by 209.4 µm).
+rows of dummy sources and four p-tap rows, 326.8 by 49.6 µm. It passes KLayout's and Magic's DRC and LVS
+against the schematic. Its own configuration extracts it with wire resistance, and on that netlist the
+settling row holds (1.382 to 1.947 ns, array_step testbench) and the units differ by at most 0.065 LSB
+with nominal devices (array_rail testbench, each unit alone on outp, biased by the bias generator).
+
+Every source drops through its own via stack onto a met3 band under the source row, and via3 at every
+column tie the band to a met4 plane over the whole array. The plane's bottom edge is the vssa pin. The
+tap rows join the plane at the pin only, so they carry none of the return current. The table gives each
+wire that carries DC current against the kit's average-current limits at 90 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 14 18 14
+
+   * - Wire
+     - Drawn as
+     - Current
+     - Density or current a cut (limit)
+     - Drop
+   * - vssa, per stack
+     - 10 via1, a met2 pad, 19 via2, 19 via3
+     - 250 µA
+     - 25 µA a via1 (290 µA), 13 µA a via2 or via3 (480 µA)
+     - 0.16 mV
+   * - vssa, along the array
+     - met3 band 18.4 µm tall and met4 plane 49.6 µm tall, in parallel
+     - 3.0 mA each side of the pin
+     - at most 0.16 and 0.06 mA/µm (6.8 mA/µm)
+     - source contacts 0.11 to 0.20 mV above the pin
+   * - outp, outn
+     - met3, 2 µm; each switch drain through one via1 and one via2
+     - up to 3.75 mA
+     - 1.9 mA/µm (6.8); 125 µA a cut (290 and 480 µA)
+     - 14 mV to the far unit
+   * - nref
+     - met3, 2.5 µm; each cascode drain through one via1 and one via2
+     - 2.25 mA
+     - 0.9 mA/µm (6.8); 63 µA a cut
+     - 7 mV to the far stack
+   * - unit source to cascode, cascode to switches
+     - met1 0.29 and 0.3 µm; two via1 at each end of the riser; the cascode's source strips on 0.5 µm
+       of met2
+     - 250 µA
+     - 0.86 mA/µm (2.8 mA/µm); 190 µA in the cascode's middle via1, 125 µA at the riser (290 µA)
+     -
+
+The source contacts' rise comes from the array_rail testbench at tt (layout extracted with resistance). The other drops
+are worked from the kit's sheet resistance with every unit on one output. The extraction also places
+12 Ω of source diffusion between each source's terminal and its contacts, a further 2.9 mV that is the
+same in every stack. With it the 15 units give 3.642 mA at tt against 3.747 mA on the capacitance-only
+netlist (array_step, ``signoff sim`` at tt), 2.8% less. The bias generator's replica is a schematic
+without that resistance, and the whole-core testbenches simulate the array with capacitance only, so the
+full-scale figures in Characteristics do not carry it.
+
+The logic is placed and routed by the kit's stock OpenROAD flow for sky130hd (no routing violation, worst setup slack 0.102 ns and hold slack 0.100 ns at the slow and fast Liberty corners with a 5% derate, 1,936 cells in 212.5 by 209.4 µm).

@@ -7,7 +7,7 @@ what was changed, and the testbench row or run that covers it. A second review o
 cases 8 to 11, a review of the first cut with ngspice's own cost counts added cases 12 to 20, and a
 review of the corners that CI does not run added cases 21 to 23, and the crossings and the runs on
 the extracted array added cases 24 and 25. The model, the logic testbench and the flow added cases 26 to
-30.
+30, and the array's extraction with wire resistance added case 31.
 
 .. list-table::
    :header-rows: 1
@@ -207,8 +207,8 @@ the extracted array added cases 24 and 25. The model, the logic testbench and th
        figures to the last digit; tt sample 1 has no run without them to compare.
      - CI's CPU time (151.6 minutes for commit 3458854); the linearity rows at every corner
    * - 25
-     - At ss, 85 C and 1.71 V with high passives the midcode glitch area is 3.47 pV s, over the
-       stretch goal of 3 pV s, which gates nothing.
+     - At ss, 85 C and 1.71 V with high passives the midcode glitch area is 3.47 pV s (3.35 with the
+       array's source return redrawn), over the stretch goal of 3 pV s, which gates nothing.
      - low
      - None yet; the case is listed in signoff/pending.
      - settle testbench at that crossing (doc/crossings.rst)
@@ -262,6 +262,12 @@ the extracted array added cases 24 and 25. The model, the logic testbench and th
      - low
      - None needed.
      - logic_bench row
+   * - 31
+     - The sources returned 6 mA through one 0.6 um met2 track and one via: 159 mV at the far stack,
+       units 7.7 LSB apart, hidden by capacitance-only extraction.
+     - high
+     - Met3 band, met4 plane, vias at every stack.
+     - array_rail row
 
 Layout of the unit array
 ------------------------

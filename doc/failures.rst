@@ -336,3 +336,25 @@ Threshold search under a planted fault
    and failed, so three of the nine fault runs gave no SFDR and the fault was not caught. The deck now
    seeks the crossing between whole search points only, and fails with a message when there is none.
    The nine samples without the fault gave the same figures as before.
+
+Source return of the drawn array
+   The first drawing returned every source through one met2 track 0.6 um wide and 326 um long, tied to
+   vssa by a single via at its left end, and the array was extracted with capacitance only, so every
+   testbench saw ideal wires. Extracted with resistance, the array_rail testbench at tt gave units of
+   43 to 73 uA against 250 uA, a spread of 7.68 LSB, and sources up to 159 mV above the pin. The via
+   carried about 20 times the kit's average-current limit and the track and its met1 spine about 3.6
+   times. Each stack now drops its source through its own via stack onto a met3 band and a met4 plane
+   over the array, outp, outn and nref moved to wide met3 tracks, and the array's own configuration
+   extracts its wiring with resistance. The spread fell to 0.05 to 0.09 LSB.
+
+Simulating the array with its wire resistance
+   The resistive netlist holds resistors from milliohms to teraohms, where the reduction of Magic's
+   mesh leaves them. At the default tolerances the full-scale step testbench had not ended after 30
+   minutes, because Newton chased the 1 pA absolute tolerance, and with a 10 nA tolerance the first
+   3 ns took 1,760 or 13,819 Newton iterations on two extractions of one layout whose nodes were only
+   numbered apart. A pivot threshold of 0.1 (pivrel) took 1,340 on the slow one. A DC sweep over the
+   units' states fell back to gmin stepping at every point, as the bias loop alone does when iref moves
+   by 2 nA, and one point failed with a singular matrix, so the states are stepped in a transient at
+   reltol=1e-5. The unit spread it reads still moves by about 0.02 LSB with the pivot threshold
+   (0.060 without it, 0.076 with it at tt, and 0.054 from DC points on another extraction), which is
+   the accuracy that this netlist allows.

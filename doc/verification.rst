@@ -3,16 +3,17 @@ Verification of Ebecal
 
 Ebecal is verified by two sign-off configurations. signoff/ebecal.toml holds the converter's locked rows
 and the project's own rows, and simulates every analog block as a schematic with the drawn unit array
-extracted. signoff/ebecal_array.toml signs off the drawn array alone, with DRC, LVS, extraction and one
-settling row. This note gives the structure of each testbench and the reasons for it, the figures
-behind the datasheet's summaries, and the cost and history of the runs. The datasheet gives the
-figures that you need to use the converter.
+extracted with capacitance only. signoff/ebecal_array.toml signs off the drawn array alone, with DRC,
+LVS, extraction with wire resistance, its settling row and the row of its units' spread from the
+wiring. This note gives the structure of each testbench and the reasons for it, the figures behind the
+datasheet's summaries, and the cost and history of the runs. The datasheet gives the figures that you
+need to use the converter.
 
 Linearity by sample
 -------------------
 
-The nine linearity samples of the CI run of commit 107646f (schematic blocks, extracted array), which
-are the same to the last digit as those of the runs of commits 3458854 and f1f00aa. The model's own
+The nine linearity samples of the clean-clone CI run of commit 6ebaeff (schematic blocks, array
+extracted with capacitance only). The model's own
 figures on the same draws are in the datasheet, under Model and transistors.
 
 .. list-table::
@@ -27,11 +28,11 @@ figures on the same draws are in the datasheet, under Model and transistors.
      - largest table distance from 63.5
    * - tt 1
      - 2.033
-     - 0.379
-     - 0.111
-     - 0.257 code
-     - −0.367 LSB
-     - 11.5 codes
+     - 0.229
+     - 0.171
+     - 0.311 code
+     - −0.350 LSB
+     - 10.5 codes
    * - tt 2
      - 3.159
      - 0.334
@@ -55,10 +56,10 @@ figures on the same draws are in the datasheet, under Model and transistors.
      - 12.5
    * - ss_cold 2
      - 3.546
-     - 0.362
+     - 0.328
      - 0.203
      - 0.290
-     - 0.733
+     - 0.717
      - 25.5
    * - ss_cold 3
      - 3.852
@@ -83,15 +84,15 @@ figures on the same draws are in the datasheet, under Model and transistors.
      - 23.5
    * - ff_hot 3
      - 3.312
-     - 0.492
-     - 0.229
-     - 0.458
-     - 0.050
+     - 0.415
+     - 0.243
+     - 0.483
+     - 0.017
      - 12.5
 
 INL and DNL are in LSB, and every worst DNL step lies at a major carry. Every sample calibrated in
-228.8 cycles without cal_error, no DC sweep fell back to gmin stepping, the same-draw check read 0.9
-to 9.2 ppm against its 300 ppm bound, and the two orientations' reset points agreed within 0.3 ppm.
+228.8 cycles without cal_error, no DC sweep fell back to gmin stepping, the same-draw check read 1.1
+to 11.3 ppm against its 300 ppm bound, and the two orientations' reset points agreed within 0.3 ppm.
 These draws differ from those of the schematic array in earlier runs, because every extracted finger
 draws its own mismatch.
 
@@ -213,10 +214,15 @@ the matching choices. Every finger is 8 µm wide and the schematic is written as
 cascode in the same fingers. The estimated wire loads between the blocks moved from the array to the
 current cells and to the opamp and startup testbenches.
 
-``signoff run signoff/ebecal_array.toml`` signs off the drawn array alone. Its row settle_array steps
-all 15 units through 15 real drivers, their clock generator and pin buffers into 50 Ω and 1 pF per
-output, with vgate and vcas from the bias generator and its op-amp (benches/array_step.sp). In the CI
-run of commit 3458854 it ended SIGNOFF PASS:
+``signoff run signoff/ebecal_array.toml`` signs off the drawn array alone, extracted with its wire
+resistance (``parasitics = "rc"``), because its source return, outputs and nref carry DC current. Its
+row settle_array steps all 15 units through 15 real drivers, their clock generator and pin buffers into
+50 Ω and 1 pF per output, with vgate and vcas from the bias generator and its op-amp
+(benches/array_step.sp). Its row array_rail puts each unit in turn alone on outp for 3 ns, biased by
+the same bias generator, on nominal devices, and reads every unit and every piece of the vssa net at the
+end of its state (benches/array_rail.sp, measure/array_rail.py). It holds the largest difference between
+two units to 0.25 LSB, which leaves the calibration's range its margin, and prints the highest piece of
+vssa as source_rise_mv. In the clean-clone CI run of commit 6ebaeff it ended SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -227,12 +233,30 @@ run of commit 3458854 it ended SIGNOFF PASS:
      - no violation
    * - LVS
      - 95 devices and 52 ports match
-   * - Extraction (capacitance only)
-     - 1,069 fF of wiring
+   * - Extraction (resistance and capacitance)
+     - 1,503 fF and 12,431 resistors of wiring
    * - settle_array at tt, ss_cold, ff_hot
-     - 1.254, 1.510, 1.109 ns (≤ 3 ns)
-   * - Fault reference_source_open (the reference's source vias left out)
+     - 1.598, 1.947, 1.382 ns (≤ 3 ns)
+   * - array_rail at tt, ss_cold, ff_hot
+     - 0.065, 0.065, 0.063 LSB (≤ 0.25 LSB); source_rise_mv 3.09, 3.08, 3.10
+   * - Fault reference_source_open (the reference's sources left off the return)
      - caught by LVS
+
+Of the source rise, about 2.9 mV lies in the 12 Ω of source diffusion that the extraction places between
+each source's terminal and its contacts, the same in every stack. The drawn return adds 0.11 to 0.20 mV
+at tt. On the layout before its source return was redrawn, array_rail gave 7.68 LSB and 159 mV at tt
+(doc/failures.rst). The resistive netlist is ill-conditioned, with resistors from milliohms to
+teraohms, so both testbenches run with a 10 nA absolute tolerance and a pivot threshold of 0.1, and the
+unit spread repeats only within about 0.02 LSB between solver settings and extractions: a signoff run
+of the same drawing before it was committed gave 0.076, 0.086 and 0.049 LSB, with the same source rise
+within 0.01 mV and the same settling times.
+
+The whole-core configuration (signoff/ebecal.toml) simulates the array extracted with capacitance only.
+At tt the settle testbench with the resistive array took 377 CPU seconds against 219 for the same 27,900
+Newton iterations and settled 0.23 ns later (1.49 against 1.26 ns; ``signoff sim`` of each alone on the
+drawing of commit 6ebaeff), and the calibrations of the converter and linearity testbenches would pay
+the same factor over their 80,000 to 180,000 iterations each. The wiring's settling and DC spread are
+held by the array's own configuration instead.
 
 ``make array-sigma`` draws 20 mismatch samples of the extracted array at tt and steps each unit alone
 onto bus_u against the reference (benches/array_sigma.sp). It gave a unit current sigma of 1.82% and
@@ -240,8 +264,8 @@ a reference sigma of 0.67% (commit 084e5d4, before the repairs of the bias gener
 which leave the array alone). The schematic's writing with m and mult gave 1.76% and 0.76% over 20
 samples of the schematic (``--schematic``).
 
-The models configuration simulates the extracted array wherever a testbench instantiates
-ebecal_array, so the settle, converter, linearity and model figures come from it. The extracted
+The models configuration simulates the extracted array, with capacitance only, wherever a testbench
+instantiates ebecal_array, so the settle, converter, linearity and model figures come from it. The extracted
 array holds 432 MOSFETs against the schematic's 95 instances, each finger with its own mismatch draw.
 
 Model testbench
@@ -291,8 +315,9 @@ sample), and peak INL after calibration differed by up to 0.211 LSB (ff_hot samp
 f1f00aa). The part is measured in the sample's own cells, because a comparator alone draws other
 mismatch for its latch: over three seeds its dynamic part moved from -0.05 to +1.0 uA, against about
 0.02 uA with mismatch off. With the part, the model's unit errors equal the transistors' on four of the
-nine samples, and peak INL after calibration differs by 0.129 LSB at most (ss_cold sample 1, CI run of
-commit 107646f).
+nine samples in the CI run of commit 107646f and on three in that of commit 6ebaeff, and peak INL after
+calibration differs by 0.154 LSB at most (tt sample 1, CI run of commit 6ebaeff, where one unit was
+trimmed LSB/4 apart).
 
 Logic testbench
 ---------------
@@ -324,7 +349,7 @@ clk_cal, and three false paths from clk_cal registers into the clk_dac domain, e
 The SAR code reaches cal_code through the datapath's bypass during calibration, and that path is timed
 only against clk_dac, where its false path applies; it has the 20 ns before the comparator decides.
 
-In the CI runs of commits f1f00aa and 107646f the block held 1,936 cells (without taps and fillers) in a core of
+In the CI runs of commits f1f00aa, 107646f and 6ebaeff the block held 1,936 cells (without taps and fillers) in a core of
 212.5 by 209.4 um at 40% utilisation. The worst setup slack was 0.102 ns (datapath to cal_code, slow
 corner) and the worst hold slack 0.100 ns (code to the input register, fast corner). Detailed routing
 ended with no violation after starting its first iteration at 872.
@@ -343,9 +368,16 @@ timepoints, 8 to 10 CPU seconds.
 Simulation cost
 ---------------
 
-CI wall time on a clean clone of commit 107646f: 35 minutes (2,099 s) on 8 cores, and 207.0 CPU minutes,
-over the 170 CPU minutes that CI must stay under (listed in signoff/pending). That run ended SIGNOFF
-PASS for both configurations and caught all four planted faults.
+CI wall time on a clean clone of commit 6ebaeff: 76 minutes (4,563 s) on 8 cores and 415.1 CPU minutes,
+over the 60 minutes and the 130 CPU minutes that CI must stay under, with 2.05 million Newton iterations
+in all against 1.5 million (listed in signoff/pending). That run ended SIGNOFF PASS for both
+configurations and caught all four planted faults. Its testbenches took the same Newton iterations as
+those of earlier runs within 1% (converter at tt 162,245 against 162,511 in the run of commit 3458854,
+settle at tt 27,856 against 27,690), except the linearity calibrations, which fell from 81,768 to 143,105
+to 81,823 to 99,432, and took about twice the CPU time. Run side by side after it, ``signoff sim`` of the
+settle testbench at tt took 299 CPU seconds (27,690 iterations) on the drawing of commit d8eec31 and 308
+(27,856) on that of commit 6ebaeff, against 154 in the run of commit 3458854: the machine ran at about
+half its speed of that day, and the redrawn array costs 3% more a run.
 
 The model testbench, its fault, the model inside the linearity testbench and the flow added about 40
 CPU minutes to the 128 of commit 73f4ee9. The clean-clone run of commit f1f00aa, with eight
@@ -361,8 +393,8 @@ took 165 CPU minutes for the same Newton iterations that, with the rest of CI, t
 the run of commit 73f4ee9, so the machine's speed moves CI's CPU time by as much as the testbenches
 that this run added.
 
-CI must finish within 120 minutes on a machine with only 2 cores, so it must stay under 170 CPU
-minutes as well as under 60 minutes on 8 cores. ``.ci/run`` ends by printing its wall time and its CPU
+CI must finish within 120 minutes on a machine with only 2 cores, so it must stay under 130 CPU
+minutes and 1.5 million Newton iterations as well as under 60 minutes on 8 cores. ``.ci/run`` ends by printing its wall time and its CPU
 time in minutes (user plus system time of the script and of every process it waited for). The
 clean-clone CI run of commit 3458854, on 8 cores with nothing else running for most of it, took
 1,309 s (22 minutes) and 151.6 CPU minutes, against 30.7 minutes and 207 CPU minutes for commit
@@ -373,10 +405,10 @@ commit 73f4ee9, which adds the carry_share row, one entry point for the settle a
 measurements and the linearity time limit of 30 minutes, gave the same figures in 1,105 s and 127.9
 CPU minutes.
 
-ngspice's own counts (``rusage all``) of one run of each testbench. The CI rows come from the run of
-commit 3458854, with three to twelve simulations sharing the 8 cores, and the rows of the model, logic
-and flow testbenches from the run of commit 107646f; the others name their run. The counts do not move
-with the machine's load, and the CPU times do.
+ngspice's own counts (``rusage all``) of one run of each testbench. The rows marked CI come from the
+clean-clone run of commit 6ebaeff, with up to eight simulations sharing the 8 cores on a day when the
+machine ran at about half its speed (Simulation cost, above); the others name their run. The counts do
+not move with the machine's load, and the CPU times do.
 
 .. list-table::
    :header-rows: 1
@@ -387,45 +419,45 @@ with the machine's load, and the CPU times do.
      - CPU time
      - Note
    * - converter, tt, ss_cold, ff_hot
-     - 162,511, 177,424, 153,765
-     - 39,833, 41,573, 38,302
-     - 16, 18, 16 min
+     - 162,245, 177,079, 154,115
+     - 39,767, 41,524, 38,349
+     - 34, 36, 32 min
      - CI
    * - linearity calibration, nine samples
-     - 81,768 to 143,105
-     - 19,252 to 21,973
-     - 6.4 to 13.5 min
-     - CI; tt sample 1 the dearest
+     - 81,823 to 99,432
+     - 19,243 to 21,951
+     - 15.6 to 18.5 min
+     - CI; ss_cold sample 1 the dearest
    * - linearity DC sweeps, nine samples
-     - 35,143 to 42,511
+     - 35,143 to 42,525
      - 4,879 steps
-     - 51 to 78 s
+     - 179 to 214 s
      - CI; five analyses, no fallback
    * - model: DC deck with the threshold transients, nine samples
-     - 2,544 to 4,657 DC, 3,956 to 4,562 transient
-     - 1,282 to 1,352
-     - 26 to 36 s, of which 5 to 9 s transient
-     - CI of commit 107646f; about 19 s of each run reads the netlists
+     - 2,544 to 4,657 DC, 3,976 to 4,646 transient
+     - 1,287 to 1,348
+     - 64 to 74 s for the DC deck and 14 to 19 s for the transients
+     - CI
    * - model: step transient, nine samples
-     - 7,359 to 7,900
-     - 1,938 to 2,047
-     - 31 to 61 s
-     - CI of commit 107646f; about 24 s of each run reads the netlists
+     - 7,349 to 7,899
+     - 1,943 to 2,045
+     - 92 to 109 s
+     - CI
    * - model: Icarus, calibration, three sweeps and the tone
      -
      -
-     - 3 to 6 s
-     - CI of commit 107646f
+     - 8 to 11 s
+     - CI
    * - linearity: the model's DC deck and Icarus on the same draw
      - as the model's DC deck
      -
-     - 23 to 33 s
-     - CI of commit 107646f
+     - 61 to 74 s and 14 to 19 s
+     - CI
    * - flow, synthesis to detailed routing and timing
      -
      -
-     - 7.7 min (282 s wall, two threads)
-     - CI of commit 107646f; in the run of commit f1f00aa detailed routing took 5.8 of 9.2 minutes
+     - 19.6 min (708 s wall, two threads)
+     - CI; 7.7 min (282 s wall) in the run of commit 107646f
    * - logic and reset (Icarus)
      -
      -
@@ -437,15 +469,20 @@ with the machine's load, and the CPU times do.
      - 8 to 10 s
      - commit 7493bb2
    * - settle, tt, ss_cold, ff_hot
-     - 27,690, 29,028, 25,990
-     - 8,487, 8,740, 8,239
-     - 154, 151, 140 s
+     - 27,856, 28,998, 25,974
+     - 8,437, 8,746, 8,243
+     - 344, 374, 339 s
      - CI
    * - array_step, tt, ss_cold, ff_hot
-     - 16,530, 17,340, 15,388
-     - 4,718, 4,739, 4,556
-     - 62, 61, 67 s
-     - extracted array alone, commit b145a6d
+     - 7,856, 8,336, 7,915
+     - 2,469, 2,433, 2,415
+     - 371, 395, 361 s
+     - CI; array alone, extracted with resistance
+   * - array_rail, tt, ss_cold, ff_hot
+     - 2,368, 2,601, 2,309
+     - 639, 650, 654
+     - 142, 160, 136 s
+     - CI; array alone, extracted with resistance
    * - carry, twelve corner ends
      - 1,302 to 2,280
      - 
@@ -492,8 +529,9 @@ calibration and 35,000 to 43,000 of DC sweeps, against the 130,000 aimed at in a
 sweeps. They solve 2,440 points at 13-code search windows, each with a make-before-break step, at 6 to
 8 iterations a step. Straight steps cost 35,000 iterations at tt, but at ss_cold they ran out of
 iterations at every code where splitter leg 0 turns off (232,425 iterations for one sweep), so the half
-steps were kept. The slowest linearity sample took 14.4 CPU minutes against its limit of 30, and the
-slowest converter run 18 against its 50.
+steps were kept. In the clean-clone CI run of commit 6ebaeff, on a slow day, the slowest linearity
+sample took 23 minutes of wall time and the slowest converter run 38, so their time limits are 70 and
+115 minutes, three times those runs.
 
 Where the calibration's timepoints go (tt sample 2, whole calibration deck): ngspice accepted 18,300 and
 rejected 3,581 timepoints, about 76 accepted in each 50 ns clk_cal cycle. 34 of them fall within 1 ns
@@ -620,9 +658,9 @@ iterations at 0.67 times the cost each:
      - 207 min
      - about 164 min
 
-That is under the 170 CPU minutes, but with little room for the short testbenches still to come and far
-from 140. The largest lever measured, bypass in the calibration (13% of its CPU time), could not be
-kept.
+That was under the 170 CPU minutes that CI was then held to, but with little room for the short
+testbenches still to come and far from 140. The largest lever measured, bypass in the calibration (13%
+of its CPU time), could not be kept.
 
 The converter at tt with every kept lever stored the same table (79 down to 49, every unit 2 LSB/4 above
 the reference) and gave a sine error of 0.1924 LSB against 0.1930 and 14.41 mW against 14.43. It took

@@ -45,64 +45,70 @@ rules, calibration sequence, every figure and the limits on use.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 107646f, which ended SIGNOFF PASS for
+Every figure below comes from the clean-clone CI run of commit 6ebaeff, which ended SIGNOFF PASS for
 signoff/ebecal.toml and for the drawn array's configuration. The analog figures come from the schematic
-blocks with the extracted unit array, the sfdr rows from the real-number model with parameters from block simulations of the same corner and
-sample, the logic rows from the RTL in Icarus and the routed block. Rows with three samples give the
+blocks with the unit array extracted with capacitance only, the settle_array and array_rail rows from the
+array alone extracted with its wire resistance too, the sfdr rows from the real-number model with
+parameters from block simulations of the same corner and sample, the logic rows from the RTL in Icarus
+and the routed block. Rows with three samples give the
 worst of the three at each corner. doc/verification.rst gives every sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
-| function_typical, function: worst sampled error of a full-scale 10 MHz sine | ≤ 1 LSB | 0.103 | 0.097 | 0.109 | converter |
+| function_typical, function: worst sampled error of a full-scale 10 MHz sine | ≤ 1 LSB | 0.106 | 0.100 | 0.111 | converter |
 | cal_cycles | ≤ 256 | 228.8 | 228.8 | 228.8 | converter |
 | power at 250 MS/s (ngspice supplies and OpenSTA for the logic) | ≤ 25 mW | 14.21 | | | converter |
-| inl_after | ≤ 1.0 LSB | 0.379 | 0.399 | 0.492 | linearity |
+| inl_after | ≤ 1.0 LSB | 0.360 | 0.399 | 0.415 | linearity |
 | inl_before (printed beside it, no limit) | | 3.433 | 3.852 | 3.312 | linearity |
-| dnl_after | ≤ 0.5 LSB | 0.223 | 0.256 | 0.229 | linearity |
-| trim_codes | ≤ 1 code | 0.428 | 0.452 | 0.458 | linearity |
-| model_agreement: peak INL after calibration, model against transistors | ≤ 0.2 LSB | 0.005 | 0.129 | 0.058 | linearity |
-| sfdr (sfdr_goal, stretch: 66 dBc), coherent 9.95 MHz tone | ≥ 60 dBc | 63.00 dBc | 68.56 dBc | 61.76 dBc | model |
-| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.29 ns | 1.49 ns | 1.14 ns | settle |
-| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.46 | 2.43 | 2.42 | settle |
-| settle_array: the drawn array alone | ≤ 3 ns | 1.254 ns | 1.510 ns | 1.109 ns | array_step |
-| phase_margin of the bias loop | ≥ 50° | 72.8° | 79.0° | 68.6° | opamp |
+| dnl_after | ≤ 0.5 LSB | 0.223 | 0.256 | 0.243 | linearity |
+| trim_codes | ≤ 1 code | 0.428 | 0.452 | 0.483 | linearity |
+| model_agreement: peak INL after calibration, model against transistors | ≤ 0.2 LSB | 0.154 | 0.129 | 0.019 | linearity |
+| sfdr (sfdr_goal, stretch: 66 dBc), coherent 9.95 MHz tone | ≥ 60 dBc | 62.94 dBc | 68.45 dBc | 61.69 dBc | model |
+| settle: full-scale step to 0.5 LSB | ≤ 3 ns | 1.26 ns | 1.53 ns | 1.14 ns | settle |
+| glitch (stretch): midcode glitch area | ≤ 3 pV·s | 2.43 | 2.38 | 2.41 | settle |
+| settle_array: the drawn array alone, with its wire resistance | ≤ 3 ns | 1.598 ns | 1.947 ns | 1.382 ns | array_step |
+| array_rail: largest difference between two units' currents from the drawn wiring | ≤ 0.25 LSB | 0.065 | 0.065 | 0.063 | array_rail |
+| phase_margin of the bias loop | ≥ 50° | 72.7° | 78.8° | 68.4° | opamp |
 | loop_gain at −40 and 85 °C, 1.71 and 1.89 V | ≥ 60 dB | 74.7 to 79.1 | 76.5 to 80.0 | 71.8 to 77.8 | opamp |
 | regulation (sense − iref) at the same ends | ±1 mV | 0.45 to 0.60 | 0.49 to 0.65 | 0.38 to 0.62 | opamp |
 | carry_gap: compared share, calibration less conversion, at the same ends | ±0.1 LSB | −0.045 to −0.024 | −0.068 to −0.027 | −0.031 to −0.020 | carry |
 | carry_share: the compared share in conversion, at the same ends | 240 to 260 µA | 249.0 to 249.3 | 249.1 to 249.3 | 249.0 to 249.2 | carry |
-| startup: vgate within 1% after the ramp | ≤ 5 µs | 1.39 µs | 1.82 µs | 1.07 µs | startup |
+| startup: vgate within 1% after the ramp | ≤ 5 µs | 1.40 µs | 1.83 µs | 1.07 µs | startup |
 | logic_bench: failed checks of 8,543 | 0 | 0 | | | logic (Icarus) |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
 | logic_routed, logic_setup, logic_hold: slow and fast Liberty, 5% derate | 0; ≥ 0 ns; ≥ 0 ns | 0; 0.102 ns; 0.100 ns | | | flow |
 
 The planted faults were caught in the same run: the Miller capacitor at a tenth (phase_margin), the swap
 register left out of reset (logic_reset), the calibration DAC's bus routes crossed (sfdr, 38.5 to
-42.5 dBc) and, in the array's configuration, the reference's source vias left out (LVS). The drawn
-array passed KLayout's and Magic's DRC, LVS and extraction. One figure outside CI misses a stretch goal:
-the midcode glitch area at ss, 85 °C, 1.71 V with high passives (3.47 pV·s against 3), which is listed
-in signoff/pending.
+42.5 dBc) and, in the array's configuration, the reference's sources left off the return (LVS). The
+drawn array passed KLayout's and Magic's DRC, LVS and extraction with resistance. One figure outside CI
+misses a stretch goal: the midcode glitch area at ss, 85 °C, 1.71 V with high passives (3.35 pV·s
+against 3, settle testbench by `signoff sim` of the same commit), which is listed in signoff/pending.
 
-CI wall time on a clean clone of commit f1f0a5f, which changes only documents after commit 107646f and
-gave the same figures to the last digit: 33 minutes (1,960 s) on 8 cores, under the 60-minute limit, and
-190.7 CPU minutes (printed by .ci/run), over the 170-minute limit and listed in signoff/pending. The run
-of commit 107646f took 35 minutes (2,099 s) and 207.0 CPU minutes. ngspice's own counts (`rusage all`)
-in the run of commit f1f0a5f, which do not move with the machine's load:
+CI wall time on a clean clone of commit 6ebaeff: 76 minutes (4,563 s) on 8 cores and 415.1 CPU minutes
+(printed by .ci/run), with 2.05 million Newton iterations in all. That is over the 60 minutes, the 130
+CPU minutes and the 1.5 million iterations that CI must stay under, and the three are listed in
+signoff/pending. The machine ran at about half its speed of other days: the same testbenches took the
+same Newton iterations within 1% as in the run of commit f1f0a5f (33 minutes, 190.7 CPU minutes), except
+the linearity calibrations, which took fewer. ngspice's own counts (`rusage all`) in the run of commit
+6ebaeff, which do not move with the machine's load:
 
 | Testbench | Runs | Newton iterations a run | Timepoints a run | CPU time a run |
 |---|---|---|---|---|
-| converter | 3 corners | 153,765 to 177,424 | 38,302 to 41,573 | 15.5 to 18.2 min |
-| linearity: calibration | 9 samples | 81,768 to 143,105 | 19,252 to 21,973 | 7.7 to 13.3 min |
-| linearity: DC sweeps | 9 samples | 35,143 to 42,511 | 4,879 steps | 58 to 75 s |
-| linearity and model: the model's DC deck with its threshold transients | 18 | 2,544 to 4,657 DC, 3,956 to 4,562 transient | 1,282 to 1,352 | 22 to 30 s |
-| model: step transient | 9 samples | 7,359 to 7,900 | 1,938 to 2,047 | 39 to 54 s |
-| model: Icarus | 9 samples | | | 3 s |
-| model under the planted fault | 9 samples | as the model | | 65 to 87 s |
-| settle | 3 corners | 25,990 to 29,028 | 8,239 to 8,740 | 127 to 179 s |
-| array_step (array configuration) | 3 corners | 15,577 to 17,883 | 4,559 to 4,750 | about 1 min |
-| startup | 3 corners | 3,221 to 3,278 | 1,515 to 1,517 | 3.5 s |
-| opamp | 12 corner ends | 528 to 2,475 | AC | under 2.1 s |
-| carry | 12 corner ends | 977 to 1,672 | DC | under 1.4 s |
-| flow (OpenROAD, two threads) | 1 | | | 7.6 min (277 s wall) |
+| converter | 3 corners | 154,115 to 177,079 | 38,349 to 41,524 | 32 to 36 min |
+| linearity: calibration | 9 samples | 81,823 to 99,432 | 19,243 to 21,951 | 15.6 to 18.5 min |
+| linearity: DC sweeps | 9 samples | 35,143 to 42,525 | 4,879 steps | 179 to 214 s |
+| linearity and model: the model's DC deck with its threshold transients | 18 | 2,544 to 4,657 DC, 3,976 to 4,646 transient | 1,287 to 1,348 | 75 to 93 s |
+| model: step transient | 9 samples | 7,349 to 7,899 | 1,943 to 2,045 | 92 to 109 s |
+| model: Icarus | 9 samples | | | 8 to 11 s |
+| model under the planted fault | 9 samples | as the model | | about 3 min wall each |
+| settle | 3 corners | 25,974 to 28,998 | 8,243 to 8,746 | 339 to 374 s |
+| array_step (array configuration) | 3 corners | 7,856 to 8,336 | 2,415 to 2,469 | 361 to 395 s |
+| array_rail (array configuration) | 3 corners | 2,309 to 2,601 | 639 to 654 | 136 to 160 s |
+| startup | 3 corners | 3,220 to 3,280 | 1,515 to 1,517 | 12 to 13 s |
+| opamp | 3 corners and 12 corner ends | 291 to 2,475 | AC | under 5 s |
+| carry | 12 corner ends | 977 to 1,672 | DC | under 5.1 s |
+| flow (OpenROAD, two threads) | 1 | | | 19.6 min (708 s wall) |
 | logic, reset (Icarus) | 1 each | | | under 10 s |
 
 doc/verification.rst gives the structure and history behind these costs.
