@@ -377,7 +377,10 @@ settle at tt 27,856 against 27,690), except the linearity calibrations, which fe
 to 81,823 to 99,432, and took about twice the CPU time. Run side by side after it, ``signoff sim`` of the
 settle testbench at tt took 299 CPU seconds (27,690 iterations) on the drawing of commit d8eec31 and 308
 (27,856) on that of commit 6ebaeff, against 154 in the run of commit 3458854: the machine ran at about
-half its speed of that day, and the redrawn array costs 3% more a run.
+half its speed of that day, and the redrawn array costs 3% more a run. The clean-clone run of commit 1430aa8, which
+changes only documents and time-outs, gave the same whole-core figures to the last digit, array_rail
+0.069, 0.065 and 0.063 LSB and settle_array within 0.3 ps, in 4,875 s and 445.1 CPU minutes with the
+same Newton iterations within 0.1%.
 
 The model testbench, its fault, the model inside the linearity testbench and the flow added about 40
 CPU minutes to the 128 of commit 73f4ee9. The clean-clone run of commit f1f00aa, with eight

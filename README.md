@@ -90,7 +90,10 @@ CI wall time on a clean clone of commit 6ebaeff: 76 minutes (4,563 s) on 8 cores
 CPU minutes and the 1.5 million iterations that CI must stay under, and the three are listed in
 signoff/pending. The machine ran at about half its speed of other days: the same testbenches took the
 same Newton iterations within 1% as in the run of commit f1f0a5f (33 minutes, 190.7 CPU minutes), except
-the linearity calibrations, which took fewer. ngspice's own counts (`rusage all`) in the run of commit
+the linearity calibrations, which took fewer. The clean-clone run of commit 1430aa8, which changes only
+documents and time-outs after commit 6ebaeff, gave the same whole-core figures to the last digit,
+array_rail 0.069, 0.065 and 0.063 LSB and settle_array within 0.3 ps (the resistive netlist repeats
+within about 0.02 LSB), in 81 minutes (4,875 s) and 445.1 CPU minutes. ngspice's own counts (`rusage all`) in the run of commit
 6ebaeff, which do not move with the machine's load:
 
 | Testbench | Runs | Newton iterations a run | Timepoints a run | CPU time a run |
