@@ -220,8 +220,9 @@ row settle_array steps all 15 units through 15 real drivers, their clock generat
 50 Ω and 1 pF per output, with vgate and vcas from the bias generator and its op-amp
 (benches/array_step.sp). Its row array_rail puts each unit in turn alone on outp for 3 ns, biased by
 the same bias generator, on nominal devices, and reads every unit and every piece of the vssa net at the
-end of its state (benches/array_rail.sp, measure/array_rail.py). It holds the largest difference between
-two units to 0.25 LSB, which leaves the calibration's range its margin, and prints the highest piece of
+end of its state (benches/array_rail.sp, measure/array_rail.py). The measurement fails unless outp
+carries under 1% of a unit while every unit is on outn and at least a tenth of a unit in each unit's
+state. The row holds the largest difference between two units to 0.25 LSB, which leaves the calibration's range its margin, and prints the highest piece of
 vssa as source_rise_mv. In the clean-clone CI run of commit 6ebaeff it ended SIGNOFF PASS:
 
 .. list-table::

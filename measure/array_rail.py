@@ -11,6 +11,7 @@ from settle import MeasureError, run_measurement
 UNITS = 15
 STATE = 3e-9                   # one switch state of benches/array_rail.sp
 LSB = 4e-3 / 1023
+UNIT = 64 * LSB                # one MSB unit, 250.2 uA
 SOURCE_NET = "v(xarray.vssa"   # pieces of the array's vssa net in the extracted wiring
 
 
@@ -82,8 +83,16 @@ def measure(path):
                            "with resistance?")
     say(f"{len(sources)} pieces of vssa, {values.shape[0]} points")
 
-    # Read each unit alone on outp at the end of its state
-    units = values[2:, names.index("i(vmp)")]
+    # Read each unit alone on outp at the end of its state. Every unit starts on outn, and each
+    # state must move one whole unit onto outp, so that a spread is read between working units.
+    outp = values[:, names.index("i(vmp)")]
+    if abs(outp[1]) > 0.01 * UNIT:
+        raise MeasureError(f"{outp[1] * 1e6:.3f} uA on outp with every unit on outn")
+    units = outp[2:]
+    for unit, current in enumerate(units):
+        if current < 0.1 * UNIT:
+            raise MeasureError(f"unit {unit} puts {current * 1e6:.3f} uA on outp: it is not switched "
+                               "or not biased")
     low, high = int(np.argmin(units)), int(np.argmax(units))
     say(f"lowest unit {low}: {units[low] * 1e6:.3f} uA, highest unit {high}: {units[high] * 1e6:.3f} uA")
 

@@ -11,7 +11,7 @@ SCRIPT = ROOT / "measure" / "array_rail.py"
 LSB = 4e-3 / 1023
 
 
-def write_raw(path, units, pieces, reference=2.25e-3, flags="real"):
+def write_raw(path, units, pieces, reference=2.25e-3, flags="real", idle=0.0):
     """ngspice ASCII raw file at the ends of the states: time, the two ammeters and the vssa
     pieces, whose rise is the same in every state. Point 0 is the start, point 1 the end of the
     state with every unit on outn."""
@@ -23,7 +23,7 @@ def write_raw(path, units, pieces, reference=2.25e-3, flags="real"):
     lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
     lines.append("Values:")
     for point, time in enumerate(times):
-        outp = 0.0 if point < 2 else units[point - 2]
+        outp = idle if point < 2 else units[point - 2]
         values = [time, outp, reference] + list(pieces) + [0.4]
         lines.append(f" {point}\t{values[0]:.12e}")
         lines += [f"\t{value:.12e}" for value in values[1:]]
@@ -121,3 +121,29 @@ def test_complex_values_fail(tmp_path):
     write_raw(path, units_with(0, 1), [0.1e-3], flags="complex")
     code, _, _ = run(path)
     assert code != 0
+
+
+def test_unit_left_off_fails(tmp_path):
+    path = tmp_path / "array_rail.raw"
+    units = units_with(0, 1)
+    units[6] = 0.0
+    write_raw(path, units, [0.1e-3])
+    code, _, error = run(path)
+    assert code != 0
+    assert "unit 6" in error
+
+
+def test_swapped_sign_fails(tmp_path):
+    path = tmp_path / "array_rail.raw"
+    write_raw(path, [-current for current in units_with(0, 1)], [0.1e-3])
+    code, _, error = run(path)
+    assert code != 0
+    assert "unit 0" in error
+
+
+def test_current_on_outp_with_every_unit_on_outn_fails(tmp_path):
+    path = tmp_path / "array_rail.raw"
+    write_raw(path, units_with(0, 1), [0.1e-3], idle=250.0e-6)
+    code, _, error = run(path)
+    assert code != 0
+    assert "every unit on outn" in error
